@@ -2,9 +2,9 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/forsac.toml
 
-.PHONY: all rtl cells tables test grid signoff octant-edges loop-2000 gate-hold clean
+.PHONY: all rtl cells layout tables test grid signoff octant-edges loop-2000 gate-hold clean
 
-all: rtl cells
+all: rtl cells layout
 
 rtl: build/rtl/forsac_cosim.vvp
 
@@ -16,6 +16,13 @@ cells: cells/cdac.spice
 
 cells/cdac.spice: cells/gen_cdac.py
 	python3 cells/gen_cdac.py
+
+# drawn comparator cells, with the project's own check of LU.b and wide-line spacing
+DRAWN := tdamp_pd vr_divider preamp level_shifter charge_pump
+
+layout:
+	python3 layout/comparator.py
+	python3 layout/rules.py $(DRAWN:%=build/gds/%.gds)
 
 tables:
 	python3 sizing/tables.py --corner typical

@@ -35,6 +35,9 @@ def frame_start_ns(frame):
     return CLOCK_DELAY_NS + (FIRST_FRAME_CYCLES + frame * FRAME_CYCLES) * MASTER_PERIOD_NS
 
 
+# Largest time step. The print step alone would cap it at 0.1 ns, which doubles the run time and moves
+# no decision time by more than 10 ps.
+MAX_STEP_NS = 0.5
 CLOCK_DELAY_NS = 5.0
 SUPPLY_RAMP_NS = 20.0
 RESET_RELEASE_NS = 60.0
@@ -112,7 +115,7 @@ def deck(run, header, netlist, folder):
         ".control",
         "set noaskquit",
         "save " + " ".join(["vin", "v(vdd)", "i(VSUP)", "i(VSRC)"] + run.probes),
-        f"tran 0.1n {stop_ns(run.frames):.3f}n uic",
+        f"tran 0.1n {stop_ns(run.frames):.3f}n 0 {MAX_STEP_NS}n uic",
     ]
     lines += run.extra_meas
     lines += [
@@ -156,22 +159,21 @@ def signoff_inputs():
         raise SystemExit(f"not run by signoff: {missing} is not set")
 
 
-def simulate(run, inputs, timeout_s=3600):
+def simulate(run, inputs):
     """Write and run one deck in its own folder; return that folder."""
     folder = inputs["folder"] / run.name
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     cosim_binary(folder)
     (folder / "deck.sp").write_text(deck(run, inputs["header"], inputs["netlist"], folder))
-    return run_deck(folder, timeout_s)
+    return run_deck(folder)
 
 
-def run_deck(folder, timeout_s=3600):
+def run_deck(folder):
     """Run deck.sp in its folder and fail on any ngspice error."""
     folder = Path(folder)
     with open(folder / "deck.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                              timeout=timeout_s)
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "deck.log").read_text(errors="replace")
     if done.returncode != 0 or re.search(r"^Error|timestep too small|simulation\(s\) aborted", text, re.M):
         raise RuntimeError(f"ngspice failed in {folder}; see deck.log")

@@ -1,25 +1,37 @@
-* Comparator decision time at 1 mV, grid levels and octant edges
-* Each case stores the estimate E on both gates, moves the plates to VH and VDAC = VH - 1 mV,
-* evaluates, then moves VDAC to VH + 1 mV and evaluates again. The pump is disabled. Every run
-* powers up from 0 V, with 60 ns of body precharge, because the operating point fails at slow_cold.
+* Comparator decision time at 1 mV, grid levels, octant edges and input moves of 191 LSB
+* Each case stores the estimate E on both gates, samples VH through the real sampler, moves the
+* minus plate to the DAC model and evaluates at VDAC = VH - 1 mV, then at VDAC = VH + 1 mV.
+* The comparator powers up with 60 ns of body precharge and 65 ns of gate reset, so VR and the gates
+* start settled. The sampler's bootstrap capacitor and VH start charged by .ic on the capacitors'
+* own nodes, because a capacitor's internal node would otherwise hold them at 0 V. A first pass up
+* to the sampling instant reads the held VH, so the second pass can place VDAC exactly 1 mV either
+* side of it.
 .include cells/comparator.spice
-.param vhx=0.5 vex=0.5
+.param vhx=0.5 vex=0.5 ped=0
 .csparam vdd={vdd}
 
 VDD vdd 0 {vdd}
-VVH vhs 0 {vhx*vdd}
-RVH vhs vh 10k
-CVH vh 0 454f
-VDAC vdacs 0 PWL(0 {vex*vdd} 69n {vex*vdd} 69.2n {vhx*vdd-1m} 92n {vhx*vdd-1m} 92.2n {vhx*vdd+1m})
-RDAC vdacs vdac 500
-CDAC vdac 0 2.2p
 
-* controls through the analog top's own buffers
+* sensor readout into the real sampler; VH floats on the hold capacitor once SAMPLE falls
+VIN vins 0 {vhx*vdd}
+RIN vins vin 10k
+VSAM sam_s 0 PWL(0 0 5n 0 5.15n {vdd} 95n {vdd} 95.15n 0)
+XBS sam_s sam vdd 0 logic_buffer
+XSAM vin vh sam vdd 0 sampler
+
+* DAC top plate: 2.2 pF to bottom plates held by their drivers, and a DC path that fixes its level
+VDACS vdacs 0 PWL(0 {vex*vdd} 70n {vex*vdd} 70.15n {(vhx*vdd)+ped-1m} 109n {(vhx*vdd)+ped-1m} 109.15n {(vhx*vdd)+ped+1m})
+RDAC vdacs vdac 2k
+VBOT bots 0 PWL(0 {vex*vdd} 70n {vex*vdd} 70.15n {(vhx*vdd)+ped-1m} 109n {(vhx*vdd)+ped-1m} 109.15n {(vhx*vdd)+ped+1m})
+RBOT bots bot 50
+XCDAC vdac bot cap_cmim w=38u l=38u
+
+* controls through the analog top's own buffers, in the frame's order
 VGRST grst_s 0 PWL(0 {vdd} 65n {vdd} 65.15n 0)
-VSELP selp_s 0 PWL(0 0 66n 0 66.15n {vdd})
-VSELN seln_s 0 PWL(0 0 66n 0 66.15n {vdd} 72n {vdd} 72.15n 0)
+VSELP selp_s 0 PWL(0 0 70n 0 70.15n {vdd})
+VSELN seln_s 0 PWL(0 0 70n 0 70.15n {vdd} 88n {vdd} 88.15n 0)
 VPRE pre_s 0 PWL(0 {vdd} 60n {vdd} 60.15n 0)
-VCLK clk_s 0 PULSE(0 {vdd} 81n 100p 100p 8.83n 17.857n)
+VCLK clk_s 0 PULSE(0 {vdd} 99.9n 100p 100p 8.83n 17.857n)
 XBG grst_s grst vdd 0 logic_buffer
 XBP selp_s selp vdd 0 logic_buffer
 XBN seln_s seln vdd 0 logic_buffer
@@ -30,11 +42,15 @@ XCKG clkb vdd 0 cmp_clk vdd 0 clock_gate
 XCMP vh vdac selp seln grst cmp_clk 0 pre 0 0 0 dec vdd 0 comparator
 XBD dec dec_out vdd 0 logic_buffer
 
+* charged hold, bootstrap and DAC
+.ic v(vh)={vhx*vdd} v(xsam.xhold.1)={vhx*vdd} v(vin)={vhx*vdd} v(xsam.boot_top)={vdd} v(xsam.xboot.1)={vdd}
++ v(vdac)={vex*vdd} v(xcdac.1)={vex*vdd} v(bot)={vex*vdd}
+
 .option method=gear reltol=1e-4
 .control
 set noaskquit
-let vh_cases = vector(22)
-let ve_cases = vector(22)
+let vh_cases = vector(36)
+let ve_cases = vector(36)
 * grid levels, each with the estimate of its octant
 let k = 0
 while k < 8
@@ -52,31 +68,54 @@ while k < 8
   let ve_cases[7 + 2 * k] = (128 * k + 64) / 1024
   let k = k + 1
 end
+* the largest move the frame accepts, 191 LSB above and below each estimate that allows it
+let k = 0
+while k < 7
+  let vh_cases[22 + k] = (128 * k + 64 + 191) / 1024
+  let ve_cases[22 + k] = (128 * k + 64) / 1024
+  let vh_cases[29 + k] = (128 * (k + 1) + 64 - 191) / 1024
+  let ve_cases[29 + k] = (128 * (k + 1) + 64) / 1024
+  let k = k + 1
+end
 
-let worst = 0
+echo "case vh ve vh_held vh_second vdac_low vdac_high gate_plus gate_minus t_up t_dn" > decision_cases.txt
 let case = 0
-while case < 22
+while case < 36
   let vh_now = vh_cases[case]
   let ve_now = ve_cases[case]
   alterparam vhx = $&vh_now
   alterparam vex = $&ve_now
+  alterparam ped = 0
   reset
-  tran 20p 110n uic
+  tran 20p 96.5n 0 0.5n uic
+  meas tran vh_held find v(vh) at=96.4n
+  let ped_now = vh_held - vh_now * vdd
+  alterparam ped = $&ped_now
+  reset
+  tran 20p 127.5n 0 0.5n uic
+  meas tran vh_first find v(vh) at=99.5n
+  meas tran vdac_low find v(vdac) at=99.5n
+  meas tran vh_second find v(vh) at=117.5n
+  meas tran vdac_high find v(vdac) at=117.5n
+  meas tran gate_plus find v(xcmp.gp) at=99.5n
+  meas tran gate_minus find v(xcmp.gn) at=99.5n
   meas tran clk1 when v(cmp_clk)=0.6 rise=1
   meas tran clk2 when v(cmp_clk)=0.6 rise=2
-  meas tran up1 when v(xcmp.up)=0.6 rise=1
-  meas tran dn2 when v(xcmp.dn)=0.6 rise=1
-  let t_up = (up1 - clk1) * 1e9
-  let t_dn = (dn2 - clk2) * 1e9
-  echo "case $&case vh $&vh_now estimate $&ve_now up $&t_up ns dn $&t_dn ns"
-  if t_up > worst
-    let worst = t_up
+  meas tran up_peak max v(xcmp.up) from=100n to=109n
+  meas tran dn_peak max v(xcmp.dn) from=118n to=127n
+  * a decision of the wrong sign, or none, counts as the whole evaluation phase
+  let t_up = 8.93
+  let t_dn = 8.93
+  if up_peak > 0.6
+    meas tran up1 when v(xcmp.up)=0.6 rise=1 from=100n to=109n
+    let t_up = (up1 - clk1) * 1e9
   end
-  if t_dn > worst
-    let worst = t_dn
+  if dn_peak > 0.6
+    meas tran dn2 when v(xcmp.dn)=0.6 rise=1 from=118n to=127n
+    let t_dn = (dn2 - clk2) * 1e9
   end
+  echo "$&case $&vh_now $&ve_now $&vh_first $&vh_second $&vdac_low $&vdac_high $&gate_plus $&gate_minus $&t_up $&t_dn" >> decision_cases.txt
   let case = case + 1
 end
-echo "t_decide_ns = $&worst"
 .endc
 .end

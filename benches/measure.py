@@ -1,5 +1,6 @@
 """Figures computed from simulation results."""
 import math
+from pathlib import Path
 
 
 def grid_levels(vdd):
@@ -93,3 +94,72 @@ def reset_noise_input_mv(gate_rms_v, alpha):
     if not 0 < alpha <= 1:
         raise ValueError(f"shifter gain {alpha} is outside 0 to 1")
     return math.sqrt(2) * gate_rms_v / alpha * 1e3
+
+
+NO_DECISION_NS = 8.9
+
+
+def read_table(path, columns):
+    """Rows of a whitespace table with a header line naming at least these columns."""
+    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if not lines:
+        raise ValueError(f"{path} is empty")
+    header = lines[0]
+    missing = [c for c in columns if c not in header]
+    if missing:
+        raise ValueError(f"{path} lacks the columns {missing}")
+    rows = []
+    for fields in lines[1:]:
+        if len(fields) != len(header):
+            raise ValueError(f"unreadable row in {path}: {' '.join(fields)}")
+        row = dict(zip(header, (float(x) for x in fields)))
+        if any(math.isnan(v) for v in row.values()):
+            raise ValueError(f"missing value in {path}: {' '.join(fields)}")
+        rows.append(row)
+    if not rows:
+        raise ValueError(f"{path} has no rows")
+    return rows
+
+
+def shifter_gain(points):
+    """Least-squares gain of (plate - estimate, gate - reset level) pairs, through the origin."""
+    sxx = sum(x * x for x, _ in points)
+    if sxx == 0:
+        raise ValueError("every plate sat on its estimate, so no gain can be fitted")
+    return sum(x * y for x, y in points) / sxx
+
+
+DESIGN_SHIFTER_GAIN = 0.77
+GAIN_FIT_SPAN_V = 0.02
+
+
+def gate_level_error(points):
+    """Shifter gain and the worst gate level error in mV against reset level + gain x (plate - estimate).
+
+    The gain is fitted when the plates spread by at least 20 mV, else the design value stands in.
+    """
+    if not points:
+        raise ValueError("no gate levels to check")
+    spread = max(x for x, _ in points) - min(x for x, _ in points)
+    gain = shifter_gain(points) if spread >= GAIN_FIT_SPAN_V else DESIGN_SHIFTER_GAIN
+    return gain, max(abs(y - gain * x) for x, y in points) * 1e3
+
+
+def decision_figures(rows, vdd):
+    """Worst decision time, missed decisions, gate level error and input error of the decision cases."""
+    reset = 0.3 * vdd
+    points = []
+    for r in rows:
+        points.append((r["vh_held"] - r["ve"] * vdd, r["gate_plus"] - reset))
+        points.append((r["vdac_low"] - r["ve"] * vdd, r["gate_minus"] - reset))
+    gain, gate_error = gate_level_error(points)
+    times = [t for r in rows for t in (r["t_up"], r["t_dn"])]
+    inputs = [(r["vdac_low"] - r["vh_held"]) * 1e3 for r in rows] + \
+             [(r["vdac_high"] - r["vh_second"]) * 1e3 for r in rows]
+    return {
+        "t_decide_ns": max(times),
+        "missed_decisions": sum(1 for t in times if t >= NO_DECISION_NS),
+        "shifter_gain": gain,
+        "gate_error_mv": gate_error,
+        "input_error_mv": max(abs(abs(v) - 1.0) for v in inputs),
+    }

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Offset-loop bench: the comparator and its pump, loop updates back to back at each grid level.
 
-Each update's bodies are recorded. With the pump frozen and the minus plate on VDAC, as in a
-conversion, an 8-bit search finds the offset after the last update. Two forced UP updates then move
+Each update's bodies are recorded. With the pump frozen, SAMPLE low and the minus plate on the DAC
+model, as in a conversion, a 10-bit search finds the offset after the last update against the held VH. Two forced UP updates then move
 the bodies, and a second search gives the body sensitivity that turns every recorded update into an
 input-referred offset.
 """
@@ -20,13 +20,18 @@ PERIOD = converter.MASTER_PERIOD_NS
 # the supply ramp, when there is one, pushes every event of the run later
 START_NS = 0.0
 FIRST_CLOCK_NS = 81.0
-SEARCH_BITS = 8
+SEARCH_BITS = 10
 SEARCH_CYCLES = SEARCH_BITS + 1
-SEARCH_STEP_MV = 0.03
+SEARCH_STEP_MV = 0.04
 FORCED_UPDATES = 2
 FORCE_MV = 10.0
 # fixed step until the production trim chooses one
 TRIM = 1
+PROBES = ["v(xcmp.bp)", "v(xcmp.bn)", "v(xcmp.up)", "v(xcmp.dn)", "v(vdacs)", "v(base)", "v(vh)", "v(xcmp.gp)",
+          "v(xcmp.gn)"]
+# VH floats on the sampler once the search starts, and with the 0.5 ns step cap gear stopped there with
+# "timestep too small" at typical; a 1 TOhm shunt on every node (under 1.5 pA) lets it through.
+SOLVER = ".option method=gear reltol=1e-4 xtrtol=7 rshunt=1e12"
 
 
 def schedule(updates):
@@ -84,12 +89,16 @@ def deck(level, estimate, vdd, updates, trim, folder, header, netlist):
     lines = [f"* offset loop at {level:.4f} V", f".include {header}", f".include {netlist}",
              f".include {converter.ROOT / 'cells' / 'comparator.spice'}",
              f"VDD vdd 0 PWL(0 0 {START_NS:.3f}n {vdd})" if START_NS else f"VDD vdd 0 {vdd}",
-             f"VVH vhs 0 {vh}", "RVH vhs vh 10k", "CVH vh 0 454f",
-             "* bench-side offset DAC around VH, stepped by the search",
+             "* sensor readout into the real sampler, which holds VH from the first search on",
+             f"VVH vhs 0 {vh}", "RVH vhs vin 10k",
+             f"VSAM sam_s 0 PWL({at(0, 0)} {at(60, 0)} {at(60.15, vdd)} {freeze:.3f}n {vdd} "
+             f"{freeze + 0.15:.3f}n 0)",
+             "XBsam sam_s sam vdd 0 logic_buffer", "XSAM vin vh sam vdd 0 sampler",
+             "* bench-side offset DAC around VH, stepped by the search, with the DAC's 2.2 pF top plate",
              f"VBASE base 0 PWL({base})", f"VWIN window 0 PWL({search_window})",
              f"BDAC vdacs 0 V = v(base) + v(window) * {SEARCH_STEP_MV * 1e-3} * ({weights} - "
              f"{2 ** (SEARCH_BITS - 1)})",
-             "RDAC vdacs vdac 500", "CDAC vdac 0 2.2p",
+             "RDAC vdacs vdac 2k", "RBOT vdacs bot 50", "XCDAC vdac bot cap_cmim w=38u l=38u",
              f"VGRST grst_s 0 PWL({at(0, vdd)} {at(65, vdd)} {at(65.15, 0)})",
              f"VSELP selp_s 0 PWL({at(0, 0)} {at(66, 0)} {at(66.15, vdd)})",
              f"VSELN seln_s 0 PWL({at(0, 0)} {at(66, 0)} {at(66.15, vdd)} {freeze:.3f}n {vdd} "
@@ -116,11 +125,11 @@ def deck(level, estimate, vdd, updates, trim, folder, header, netlist):
               f"ASEARCH [d_clk d_go d_dec] [{bits}] search",
               f"ASOUT [{bits}] [{' '.join(f's{b}a' for b in range(SEARCH_BITS - 1, -1, -1))}] to_bench",
               "",
-              ".option method=gear reltol=1e-4 xtrtol=7",
+              SOLVER,
               ".control", "set noaskquit",
-              "save v(xcmp.bp) v(xcmp.bn) v(xcmp.up) v(xcmp.dn) v(vdacs) v(base)",
-              f"tran 0.1n {stop:.3f}n uic",
-              f"wrdata {folder / 'loop.txt'} v(xcmp.bp) v(xcmp.bn) v(xcmp.up) v(xcmp.dn) v(vdacs) v(base)",
+              "save " + " ".join(PROBES),
+              f"tran 0.1n {stop:.3f}n 0 {converter.MAX_STEP_NS}n uic",
+              f"wrdata {folder / 'loop.txt'} " + " ".join(PROBES),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -133,7 +142,7 @@ class Waves(list):
         self.times = [r[0] for r in rows]
 
 
-def read_waves(path, columns=6):
+def read_waves(path, columns=len(PROBES)):
     """Time and the saved columns of a wrdata file."""
     rows = []
     for line in Path(path).read_text().splitlines():
@@ -168,11 +177,29 @@ def bodies(rows, cycle):
     return value_at(rows, 0, t), value_at(rows, 1, t)
 
 
+def search_read_time(first_cycle):
+    """Read-back time of a search, in the low phase after its last trial, with the window still open."""
+    return (rise_ns(first_cycle + SEARCH_BITS) + 5) * 1e-9
+
+
 def search_code(rows, first_cycle):
     """Final code of a search, read back from the offset DAC before its window closes."""
-    t = (rise_ns(first_cycle + SEARCH_BITS) + 5) * 1e-9
+    t = search_read_time(first_cycle)
     step = (value_at(rows, 4, t) - value_at(rows, 5, t)) / (SEARCH_STEP_MV * 1e-3)
     return round(step) + 2 ** (SEARCH_BITS - 1)
+
+
+def held_offset_mv(rows, first_cycle):
+    """Offset of a search against the held VH: the search steps around the source's level."""
+    t = search_read_time(first_cycle)
+    pedestal_mv = (value_at(rows, 6, t) - value_at(rows, 5, t)) * 1e3
+    return search_offset_mv(search_code(rows, first_cycle)) - pedestal_mv
+
+
+def gates(rows, cycle):
+    """Both gates in the clock's low phase after an update, with both plates still on VH."""
+    t = (rise_ns(cycle + 1) - 0.3) * 1e-9
+    return value_at(rows, 7, t), value_at(rows, 8, t)
 
 
 def main():
@@ -192,12 +219,12 @@ def main():
     chosen = [int(k) for k in args.levels.split(",")]
     plan = schedule(args.updates)
 
+    estimates = {index: measure.estimate_code(min(1023, int(grid[index] / vdd * 1024))) for index in chosen}
     folders = []
     for index in chosen:
         folder = inputs["folder"] / f"level{index}"
         folder.mkdir(parents=True, exist_ok=True)
-        estimate = measure.estimate_code(min(1023, int(grid[index] / vdd * 1024)))
-        (folder / "deck.sp").write_text(deck(grid[index], estimate, vdd, args.updates, TRIM, folder,
+        (folder / "deck.sp").write_text(deck(grid[index], estimates[index], vdd, args.updates, TRIM, folder,
                                              inputs["header"], inputs["netlist"]))
         converter.spiceinit(folder)
         subprocess.run(["iverilog", "-g2012", "-o", str(folder / "offset_search.vvp"),
@@ -206,12 +233,14 @@ def main():
     converter.run_decks(folders)
 
     print(f"offset_loop at {inputs['corner']}: TRIM {TRIM} held fixed, no trim procedure yet")
-    worst_residual, worst_ripple, lowest = [], [], []
+    worst_residual, worst_ripple, lowest, gate_points = [], [], [], []
     lsb_mv = vdd / 1024 * 1e3
     for index, folder in zip(chosen, folders):
         rows = read_waves(folder / "loop.txt")
-        first = search_offset_mv(search_code(rows, plan["first_search"]))
-        second = search_offset_mv(search_code(rows, plan["second_search"]))
+        first = held_offset_mv(rows, plan["first_search"])
+        second = held_offset_mv(rows, plan["second_search"])
+        plates = grid[index] - estimates[index] / 1024 * vdd
+        gate_points += [(plates, g - 0.3 * vdd) for g in gates(rows, args.updates - 2)]
         before = bodies(rows, plan["first_search"] - 1)
         after = bodies(rows, plan["forced"] + FORCED_UPDATES - 1)
         sensitivity = measure.body_sensitivity(first, second, before, after)
@@ -229,6 +258,9 @@ def main():
     print(f"residual_mv = {max(worst_residual):.4f}")
     print(f"ripple_lsb = {max(worst_ripple):.3f}")
     print(f"lowest_body_v = {min(lowest):.4f}")
+    gain, error = measure.gate_level_error(gate_points)
+    print(f"shifter_gain = {gain:.4f}")
+    print(f"gate_error_mv = {error:.3f}")
 
 
 if __name__ == "__main__":

@@ -36,10 +36,26 @@ XMPD PLATE ONDACB VDAC VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u 
 * coupling and gate load: alpha = 200 / (200 + 60) = 0.77, with the pair and its kick capacitor near 12 fF of the 60
 XCS PLATE G cap_cmim w=11.4u l=11.4u
 XCX G VSS cap_cmim w=5.4u l=5.4u
-* routing estimate
-XCWP PLATE VSS cparasitic c=4f
-XCWG G VSS cparasitic c=3f
 
-* gate reset to VR: long and narrow, so it leaks under 15 pA with the gate at -0.05 V
-XMR G G_RST VR VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* gate reset to VR
+* A full-scale input step can push G to -0.5 V or to 1.25 V while the reset is off. An NMOS with its
+* gate at VSS would then conduct from VR and drag VH through the plate, so the G-side switch takes
+* its gate from G itself when off (Y tied to G), and a second switch on the VR side blocks the high
+* case. Y is driven high during reset through a PMOS from G_RST, which is reverse biased when off
+* and so adds no leakage to G.
+XMRV VR TIED MID VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; wide, so the pair is near 20 kOhm; opens after XMRG
+XMRG MID Y G VSS sg13_lv_nmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; long, because with G at -0.5 V the forward-biased body makes it leak even at VGS = 0
+XMYU Y RSTB G_RST VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; passes G_RST to Y, and down to about |Vtp| at release
+XMYT Y TIE G VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum junction on G
+
+* release order
+* Y falls with G_RST, so XMRG opens first while XMRV still holds MID at VR and takes most of its
+* channel charge. TIED then opens XMRV, and TIE rises once Y is down near |Vtp|, so Y dumps little
+* charge on G.
+XRBP RSTB G_RST VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XRBN RSTB G_RST VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XTD1P TIED RSTB VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long L for delay
+XTD1N TIED RSTB VSS VSS sg13_lv_nmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long L for delay
+XTD2P TIE TIED VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long L for delay
+XTD2N TIE TIED VSS VSS sg13_lv_nmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long L for delay
 .ends level_shifter

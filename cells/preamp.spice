@@ -36,14 +36,10 @@ XRSN OUTN CLKB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2
 XCIP OUTP VSS cap_cmim w=6.5u l=6.5u
 XCIN OUTN VSS cap_cmim w=6.5u l=6.5u
 
-* kickback compensation
-* Each gate sees 2.9 fF to CLKB. Its step is opposite to the pair's own source and drain steps and
-* balances the rising-edge and falling-edge kick near 0.9 fC each at typical.
-XKP GP CLKB cap_cmim w=1.34u l=1.34u
-XKN GN CLKB cap_cmim w=1.34u l=1.34u
-
-* wire load estimate
-XWT TAIL VSS cparasitic c=3f
-XWP OUTP VSS cparasitic c=3f
-XWN OUTN VSS cparasitic c=3f
+* kick compensation
+* Each gate sees about 2 fF to CLKB, the smallest MIM the kit allows. Its step cancels most of the
+* pair's own kick at the evaluation edge, which would otherwise land on the unequal plate impedances
+* of a conversion (VH floating on 0.45 pF, VDAC on 2.2 pF) as an offset the loop never sees.
+XKP GP CLKB cap_cmim w=1.15u l=1.15u
+XKN GN CLKB cap_cmim w=1.15u l=1.15u
 .ends

@@ -80,8 +80,4 @@ XLBPB QB Q LBM VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XDECN DEC QB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; a logic input and a short route
 XDECP DEC QB VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; a logic input and a short route
 
-* wire load estimate
-XWNP NP VSS cparasitic c=1f
-XWNN NN VSS cparasitic c=1f
-XWDEC DEC VSS cparasitic c=2f
 .ends

@@ -107,3 +107,76 @@ def test_reset_noise_of_two_gates():
     assert measure.reset_noise_input_mv(0.1e-3, 0.8) == pytest.approx(0.1 * math.sqrt(2) / 0.8)
     with pytest.raises(ValueError):
         measure.reset_noise_input_mv(0.1e-3, 1.5)
+
+
+DECISION_HEADER = "case vh ve vh_held vh_second vdac_low vdac_high gate_plus gate_minus t_up t_dn\n"
+
+
+def decision_rows(tmp_path, lines):
+    table = tmp_path / "decision_cases.txt"
+    table.write_text(DECISION_HEADER + "".join(line + "\n" for line in lines))
+    return measure.read_table(table, DECISION_HEADER.split())
+
+
+def test_decision_figures_of_known_cases(tmp_path):
+    # alpha 0.8 from a 1.2 V supply: gates at 0.36 V + 0.8 (plate - estimate)
+    rows = decision_rows(tmp_path, [
+        "0 0.5 0.5625 0.6 0.6 0.599 0.601 0.300 0.2992 3.1 3.4",
+        "1 0.25 0.1875 0.3 0.3 0.299 0.301 0.42 0.4192 6.2 2.9",
+    ])
+    figures = measure.decision_figures(rows, 1.2)
+    assert figures["t_decide_ns"] == pytest.approx(6.2)
+    assert figures["missed_decisions"] == 0
+    assert figures["shifter_gain"] == pytest.approx(0.8, rel=1e-3)
+    assert figures["gate_error_mv"] < 0.1
+    assert figures["input_error_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_decision_worst_time_in_both_orders(tmp_path):
+    first = decision_rows(tmp_path, ["0 0.5 0.5625 0.6 0.6 0.599 0.601 0.300 0.2992 3.0 5.0",
+                                     "1 0.5 0.5625 0.6 0.6 0.599 0.601 0.300 0.2992 4.0 2.0"])
+    second = decision_rows(tmp_path, ["1 0.5 0.5625 0.6 0.6 0.599 0.601 0.300 0.2992 4.0 2.0",
+                                      "0 0.5 0.5625 0.6 0.6 0.599 0.601 0.300 0.2992 3.0 5.0"])
+    assert measure.decision_figures(first, 1.2)["t_decide_ns"] == 5.0
+    assert measure.decision_figures(second, 1.2)["t_decide_ns"] == 5.0
+
+
+def test_a_wrong_decision_counts_as_missed(tmp_path):
+    rows = decision_rows(tmp_path, ["0 0.5 0.5625 0.6 0.6 0.599 0.601 0.300 0.2992 3.0 8.93"])
+    figures = measure.decision_figures(rows, 1.2)
+    assert figures["missed_decisions"] == 1
+    assert figures["t_decide_ns"] == pytest.approx(8.93)
+
+
+def test_an_unsettled_gate_shows_as_gate_error(tmp_path):
+    # the minus gate sits 6 mV low in the second case; the fit over four points spreads it
+    rows = decision_rows(tmp_path, [
+        "0 0.5 0.5625 0.6 0.6 0.599 0.601 0.300 0.2992 3.0 3.0",
+        "1 0.25 0.1875 0.3 0.3 0.299 0.301 0.42 0.4132 3.0 3.0",
+    ])
+    assert 4.0 < measure.decision_figures(rows, 1.2)["gate_error_mv"] < 7.0
+
+
+def test_an_input_of_two_millivolts_shows_as_input_error(tmp_path):
+    rows = decision_rows(tmp_path, ["0 0.5 0.5625 0.6 0.6 0.598 0.601 0.300 0.2984 3.0 3.0"])
+    assert measure.decision_figures(rows, 1.2)["input_error_mv"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_a_garbled_or_short_case_table_fails(tmp_path):
+    with pytest.raises(ValueError):
+        decision_rows(tmp_path, ["0 0.5 0.5625 0.6 0.6 0.599"])
+    with pytest.raises(ValueError):
+        decision_rows(tmp_path, [])
+    with pytest.raises(ValueError):
+        decision_rows(tmp_path, ["0 0.5 0.5625 0.6 0.6 0.599 0.601 0.384 nan 3.0 3.0"])
+    missing = tmp_path / "absent.txt"
+    with pytest.raises(FileNotFoundError):
+        measure.read_table(missing, ["case"])
+
+
+def test_gate_level_error_uses_the_design_gain_without_spread():
+    gain, error = measure.gate_level_error([(0.004, 0.77 * 0.004 + 0.002), (0.004, 0.77 * 0.004)])
+    assert gain == measure.DESIGN_SHIFTER_GAIN
+    assert error == pytest.approx(2.0, rel=1e-6)
+    with pytest.raises(ValueError):
+        measure.gate_level_error([])

@@ -11,13 +11,29 @@ import offset_loop  # noqa: E402
 
 def test_search_code_to_offset():
     step = offset_loop.SEARCH_STEP_MV
-    assert offset_loop.search_offset_mv(128) == pytest.approx(0.5 * step)
-    assert offset_loop.search_offset_mv(127) == pytest.approx(-0.5 * step)
-    assert offset_loop.search_offset_mv(160) == pytest.approx(32.5 * step)
-    assert offset_loop.search_offset_mv(96) == pytest.approx(-31.5 * step)
+    assert offset_loop.search_offset_mv(512) == pytest.approx(0.5 * step)
+    assert offset_loop.search_offset_mv(511) == pytest.approx(-0.5 * step)
+    assert offset_loop.search_offset_mv(544) == pytest.approx(32.5 * step)
+    assert offset_loop.search_offset_mv(480) == pytest.approx(-31.5 * step)
 
 
-@pytest.mark.parametrize("code", [0, 255, 256, -1])
+def test_offset_is_taken_against_the_held_vh():
+    # the search ends at code 544 around a 0.6 V source; VH was held 2 mV low
+    step_v = offset_loop.SEARCH_STEP_MV * 1e-3
+    first = 64
+    t = offset_loop.search_read_time(first)
+    row = [0.0] * (len(offset_loop.PROBES) + 1)
+    row[0] = t
+    row[5 + 1] = 0.6
+    row[4 + 1] = 0.6 + 32 * step_v
+    row[6 + 1] = 0.598
+    later = list(row)
+    later[0] = t + 1e-9
+    rows = offset_loop.Waves([tuple(row), tuple(later)])
+    assert offset_loop.held_offset_mv(rows, first) == pytest.approx(32.5 * offset_loop.SEARCH_STEP_MV + 2.0)
+
+
+@pytest.mark.parametrize("code", [0, 1023, 1024, -1])
 def test_search_at_or_beyond_its_range_fails(code):
     with pytest.raises(ValueError):
         offset_loop.search_offset_mv(code)
@@ -44,6 +60,9 @@ def test_interpolation_and_its_range():
 def test_wave_file_must_have_every_column(tmp_path):
     path = tmp_path / "loop.txt"
     path.write_text("0 1 0 2\n")
+    with pytest.raises(ValueError):
+        offset_loop.read_waves(path)
+    path.write_text(" ".join(["0 1"] * (len(offset_loop.PROBES) + 1)) + "\n" + "0 1 2\n")
     with pytest.raises(ValueError):
         offset_loop.read_waves(path)
 

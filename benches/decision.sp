@@ -7,6 +7,11 @@
 * to the sampling instant reads the held VH, so the second pass can place VDAC exactly 1 mV either
 * side of it.
 .include cells/comparator.spice
+* cells that stay schematic; where the configuration supplies them, its copies stand in
+.include cells/charge_pump.spice
+.include cells/sampler.spice
+.include cells/logic_buffer.spice
+.include cells/clock_gate.spice
 .param vhx=0.5 vex=0.5 ped=0
 .csparam vdd={vdd}
 

@@ -16,10 +16,10 @@ XENABLEP bottom_enable sample_slow VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad
 XENABLEN bottom_enable sample_slow VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum-size logic
 
 * main switch
-XSWITCH VIN gate VH VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; Ron 635 Ohm at slow_cold with VIN at VDD, kept small for low injection
+XSWITCH VIN gate VH VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; Ron 843 Ohm at slow_cold, kept narrow because its hold leakage scales with width
 
 * hold capacitor
-XHOLD VH VSS cap_cmim w=17.25u l=17.25u ; 449 fF, plus about 5 fF of switch and wiring makes 454 fF
+XHOLD VH VSS cap_cmim w=17.27u l=17.27u ; 450 fF, plus about 4 fF of switch and wiring makes 454 fF
 XWIREVH VH VSS cparasitic c=3f
 
 * bootstrap capacitor

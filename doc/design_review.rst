@@ -98,3 +98,73 @@ Second review
      - After a large upward step neither ramp crosses, DEC stays low and the second code is wrong too.
      - tdamp_pd sets DEC high at each evaluation and clears it only when OUTP crosses first, so DEC is high when neither ramp crosses.
      - The comparator's own bench showed DEC high with both gates at 0.8 and 0.85 V at slow_cold. Runs that step between the extreme grid levels at every corner are not built yet and are listed.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed once it converted at every corner. Each finding was shown by simulation or by reading the files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - F1
+     - VR (228 kOhm against 0.94 pF) was 0.068 V at 65 ns after power-up against 0.36 V, so the comparator benches ran the pair 0.15 to 0.18 V low.
+     - serious
+     - vr_divider is ten equal rhigh units, 10 kOhm at VR with 0.5 pF. Benches power up with 60 ns of body precharge and 65 ns of gate reset.
+     - decision and offset_loop print gate_error_mv, each gate against 0.3 VDD + alpha (plate - E) with alpha fitted, and a project row fails it above 5 mV.
+     - VR now settles in a few ns. gate_error_mv reads 6.9 mV in offset_loop and 6.7 mV in decision at typical, all gates low by a similar amount, which is the gate reset's release injection and the extracted layout's coupling onto G. Open.
+   * - F2
+     - The pair's kick at the evaluation edge works into unequal plate impedances in a conversion, an offset of about -1 mV that the loop can't see.
+     - serious
+     - XKP and XKN resized to null the kick at the evaluation edge with the extracted layout (1.15 um, the kit's smallest MIM).
+     - offset_loop's offset in conversion configuration at every level and corner; a comparator deck that measures both configurations.
+     - Conversion offset against the loop's, matched pair: -0.42 to +0.36 mV over the three corners (design notes). With the loop's TRIM 1 ripple that is still above 0.6 mV. Open.
+   * - F3
+     - Benches held VH through 10 kOhm to a stiff source while evaluating in conversion configuration.
+     - serious
+     - VH comes through the real sampler and floats once SAMPLE falls. VDAC is 2.2 pF to bottom plates on 50 Ohm with a 2 kOhm DC path. Offsets are taken against the held VH.
+     - decision and offset_loop.
+     - Done.
+   * - F4
+     - decision covered VH - E within 64 LSB, the frame accepts 191 LSB.
+     - serious
+     - Cases at plus and minus 191 LSB around every estimate that allows it, 36 cases in all.
+     - decision at every corner.
+     - Done.
+   * - F5
+     - The pump's 14 lowering trim capacitors were 1.2996 um2, under the 1.30 um2 MIM minimum.
+     - serious
+     - Resized, trim steps rechecked.
+     - comparator DRC once the pump is listed; pump bench.
+     - See signoff/pending.
+   * - F6
+     - The octant-edge run's inputs sat 4 LSB from each edge, inside the converter's own offset, so four of seven edges were never crossed.
+     - serious
+     - Inputs from the measured transfer, E printed, failing unless the cases straddle the edge. The offset is the sampler's pedestal and the gain error the DAC's top-plate load (README).
+     - make octant-edges.
+     - The run is not reworked yet. Open.
+   * - F7
+     - The NMOS gate reset conducted with its gate below VSS (hold_settling 2.65 mV, 3.9 fC lost at E = 960).
+     - serious
+     - The G-side reset switch takes its gate from G when off, and a second switch blocks the high side.
+     - sampler bench at every corner; make gate-hold.
+     - See the README's results.
+   * - F8
+     - The pair's offset against gate voltage, not measured, sets the SNDR row.
+     - minor
+     - Record it from the mismatch samples over VR plus or minus 0.15 V.
+     - mismatch runs.
+     - Not done yet. Listed with the model.
+   * - F9
+     - Each ngspice run was limited to 3600 seconds.
+     - minor
+     - Limits by count; no time-out in the project's runners.
+     - reading benches/converter.py.
+     - Done.

@@ -188,6 +188,7 @@ class Item:
     tap_kind: str = ""    # ntap1 or ptap1
     tap_height: float = 1.0
     flip: bool = False    # mirrored left to right, gate column first
+    space: float = 0.0    # extra room before the item
     x: float = 0.0
     y: float = 0.0
     width: float = 0.0
@@ -238,11 +239,15 @@ class Bank:
     """Two rows of devices facing one channel of horizontal Metal2 tracks, one track a net.
 
     The bottom row reaches its tracks with Metal1 columns and the top row with Metal3 columns, so
-    columns of the two rows may cross. Supplies run on Metal1 rails at the outer edges, over the ties."""
+    columns of the two rows may cross. Supplies run on Metal1 rails at the outer edges, over the ties.
+    Nets listed as local get no track and no columns, which leaves their wiring to the caller. Nets
+    listed as last take the tracks nearest the top row, in that order."""
 
-    def __init__(self, drawing, bottom, top, nets=(), rails=("VSS", "VDD"), x0=0.0, y0=0.0):
+    def __init__(self, drawing, bottom, top, nets=(), rails=("VSS", "VDD"), x0=0.0, y0=0.0, local=(), last=()):
         self.drawing, self.bottom, self.top = drawing, bottom, top
         self.rails = rails
+        self.local = set(local)
+        self.last = list(last)
         self.x0, self.y0 = x0, y0
         self.nets = list(nets)
         self.tracks = {}
@@ -266,6 +271,7 @@ class Bank:
             # edges need more room (pSD.b).
             if current[1] and current[1][-1].flip and not item.flip:
                 x += 0.5
+            x += item.space
             item.x = x
             current[1].append(item)
             x += item.width
@@ -293,8 +299,9 @@ class Bank:
         rail_of = {id(i): (self.rails[0] if (i.mos and i.mos.bulk == self.rails[0]) else None) for i in bottom_items}
         rail_of |= {id(i): (self.rails[1] if (i.mos and i.mos.bulk == self.rails[1]) else None) for i in top_items}
         for item, x, net, kind in pins:
-            if net != rail_of[id(item)] and net not in self.nets:
+            if net != rail_of[id(item)] and net not in self.nets and net not in self.local:
                 self.nets.append(net)
+        self.nets = [net for net in self.nets if net not in self.last] + self.last
         for number, net in enumerate(self.nets):
             self.tracks[net] = first_track + number * TRACK_PITCH
         last_track = first_track + (len(self.nets) - 1) * TRACK_PITCH + TRACK_WIDTH
@@ -376,6 +383,8 @@ class Bank:
         else:
             starts = {"tap": edge - 0.2 * sign}
         for x, net, kind in item.local_pins:
+            if net in self.local:
+                continue
             x += item.x
             start = starts[kind]
             if net == rail:
@@ -653,32 +662,106 @@ def preamp():
 # level shifter
 
 LEVEL_BOTTOM = ["XMNI", "XMNA1", "XMNA2", "XMNB1", "XMNB2", "XMN1", "XMN2", "XMN3", "XMN4", "XMNH", "XMND",
-                "XMRV", "XMRG", "XMYT", "XRBN", "XTD1N", "XTD2N"]
+                "XRBN", "XTD1N", "XTD2N"]
 LEVEL_TOP = ["XMPI", "XMPA1", "XMPA2", "XMPB1", "XMPB2", "XMP1", "XMP2", "XMP3", "XMP4", "XMPH", "XMPD",
-             "XMYU", "XRBP", "XTD1P", "XTD2P"]
+             "XRBP", "XTD1P", "XTD2P"]
+# Devices that end the rows: (device, mirrored, net on the drain strip, room before it in um)
+LEVEL_BOTTOM_END = [("XMRV", True, "VR", 0.0), ("XMYT", True, "Y", 0.0), ("XMRG", False, "G", 1.5)]
+LEVEL_TOP_END = [("XMYU", True, "Y", 0.0)]
+# G riser offset from XMRG's G strip, as far as the gap allows from Y's riser, and PLATE riser offset
+# from G's. Wiring from G to PLATE adds to the coupling capacitor (about 5 fF in all), which the
+# shifter's gain counts on.
+G_RISER = -0.3
+G_PLATE = 0.5
 
 
-def ordered(devices, names, kind):
+def ordered(devices, names, kind, leave=()):
     """The listed devices that exist, then any other device of that kind in the schematic's order."""
     listed = [name for name in names if name in devices]
-    return listed + [name for name, mos in devices.items() if mos.kind == kind and name not in listed]
+    return listed + [name for name, mos in devices.items()
+                     if mos.kind == kind and name not in listed and name not in leave]
+
+
+def drain_on(mos, net):
+    """The device with NET on its drain, the strip away from the gate column."""
+    if mos.drain == net:
+        return mos
+    if mos.source != net:
+        sys.exit(f"{mos.name} has no diffusion on {net}")
+    return Mos(mos.name, mos.kind, mos.source, mos.gate, mos.drain, mos.bulk, mos.w, mos.l, mos.ng)
+
+
+def pin_x(items, name, net):
+    item = next(i for i in items if i.mos and i.mos.name == name)
+    return item.x + next(x for x, pin, _ in item.local_pins if pin == net)
 
 
 def level_shifter():
+    """G and Y are one node once the reset is off, so both keep away from the switching nets, and Y
+    is kept short because the charge it holds at the release lands on G. G has no track: its two
+    switches end the bottom row, and G rises on Metal3 in a gap beyond the top row's end, beside the
+    PLATE riser. Y drops straight from XMYU, placed above XMYT's Y strip, to the lowest track, with
+    an empty track above it."""
     devices, _, ports = read_subcircuit("level_shifter")
+    on_g = {name for name, mos in devices.items() if "G" in (mos.drain, mos.source, mos.gate)}
+    if on_g != {"XMYT", "XMRG"} or "G" in (devices["XMYT"].gate, devices["XMRG"].gate):
+        sys.exit(f"level_shifter: {', '.join(sorted(on_g))} on G, the drawing expects XMYT and XMRG by a diffusion")
     d = Drawing("level_shifter")
-    bank = Bank(d, mos_items(devices, ordered(devices, LEVEL_BOTTOM, "nmos")),
-                mos_items(devices, ordered(devices, LEVEL_TOP, "pmos"))).draw()
-    bank.label_ports([p for p in ports if p not in ("VDD", "VSS")])
+
+    def row_end(spec):
+        return [build_item(Item(mos=drain_on(devices[name], net), flip=mirrored, space=space))
+                for name, mirrored, net, space in spec]
+
+    switches, pull_up = row_end(LEVEL_BOTTOM_END), row_end(LEVEL_TOP_END)
+    bottom = mos_items(devices, ordered(devices, LEVEL_BOTTOM, "nmos", leave=[s[0] for s in LEVEL_BOTTOM_END]))
+    top = mos_items(devices, ordered(devices, LEVEL_TOP, "pmos", leave=[s[0] for s in LEVEL_TOP_END]))
+    bank = Bank(d, bottom + switches, top + pull_up, nets=["Y", "Y gap", "TIE", "TIED", "MID"],
+                last=["RSTB", "G_RST"], local=["G"])
+
+    # XMYU moved along its row until its Y strip is above XMYT's
+    bank.layout_row(bank.bottom)
+    bank.layout_row(bank.top)
+    shift = pin_x(bank.bottom, "XMYT", "Y") - pin_x(bank.top, "XMYU", "Y")
+    if shift < 0:
+        sys.exit(f"level_shifter: the top row reaches {-shift:.2f} um past XMYT's Y strip")
+    pull_up[0].space += shift
+    bank.draw()
+    bank.label_ports([p for p in ports if p not in ("VDD", "VSS", "G")])
     right = max(i.x + i.width for i in bank.bottom + bank.top)
     for net, (y0, y1) in bank.rail_y.items():
         d.label("metal1", net, bank.x0 + 0.3, (y0 + y1) / 2)
 
+    # G strips joined on Metal2 at device level
+    strips = [(item, item.x + x, item.y + (item.active[1] + item.active[3]) / 2)
+              for item in switches for x, net, _ in item.local_pins if net == "G"]
+    if len(strips) != 2:
+        sys.exit(f"level_shifter: {len(strips)} G strips in XMYT and XMRG, expected two")
+    g_x = strips[1][1] + G_RISER
+    top_pins = max(i.x + x for i in bank.top for x, _, _ in i.local_pins)
+    if g_x < top_pins + 0.9:
+        sys.exit(f"level_shifter: the G riser at {g_x:.2f} is too near the top row's last column at {top_pins:.2f}")
+    for item, x, y in strips:
+        d.via(0, x, y, vertical=(True, False))
+        # Metal1 pad grown away from the gate, for the area rule (M1.d) on the narrow strip
+        finger = item.x + sum(item.gates[0]) / 2
+        d.box("metal1", x + math.copysign(0.105, finger - x), y - 0.145,
+              x + math.copysign(0.3, x - finger), y + 0.145)
+    low = min(y for _, _, y in strips) - 0.1
+    high = max(y for _, _, y in strips) + 0.1
+    d.box("metal2", strips[0][1] - 0.145, low, strips[1][1] + 0.145, high)
+    g_y = (low + high) / 2
+    d.via(1, g_x, g_y, vertical=(False, True))
+
     # coupling capacitor XCS (PLATE over G) and gate load XCX (G over VSS) above the rows
-    riser_x = {"VSS": right + 0.5, "PLATE": right + 1.2, "G": right + 1.9}
+    riser_x = {"VSS": right + 0.5, "PLATE": g_x + G_PLATE}
     lane_y = {net: bank.top_rail + 2.0 + 0.7 * n for n, net in enumerate(["VSS", "G", "PLATE"])}
     d.box("metal1", bank.x0 - 0.2, bank.rail_y["VSS"][0], riser_x["VSS"] + 0.3, bank.rail_y["VSS"][1])
     risers(d, bank, riser_x, lane_y)
+    d.box("metal3", g_x - 0.11, g_y, g_x + 0.11, lane_y["G"])
+    d.via(2, g_x, lane_y["G"], vertical=(True, False))
+    d.label("metal3", "G", g_x, lane_y["G"] - 1.0)
+    riser_x["G"] = g_x
+
     caps = [(5.4, 0.6, "G", "VSS", False), (11.4, 0.6 + 5.4 + 0.6 + 2.1 + 0.6, "PLATE", "G", False)]
     ends = capacitor_row(d, caps, lane_y["PLATE"] + 3.0, lane_y)
     draw_lanes(d, lane_y, ends, riser_x)

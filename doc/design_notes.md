@@ -1,6 +1,6 @@
 # Design notes
 
-Each note is a failure met while building the first cut, with its cause and the fix. Figures are from schematic runs at typical unless a corner is named.
+Each note is a failure met in the design, with its cause and the fix. Figures are from schematic runs at typical unless a corner is named or the note says extracted.
 
 ## Converter and benches
 
@@ -75,3 +75,38 @@ Each note is a failure met while building the first cut, with its cause and the 
 **Rail shorted into a body.** Precharge and transfer driven from one node overlapped. A NOR and NAND sequencer with two inverters of delay now turns precharge on only after the transfer switches are off.
 
 **Body droop at TRIM 0 (open).** Switch leakage at fast_hot is about 2 nA on each body, which is one to two TRIM 0 steps over 430 ns. Switches that are truly off while the bodies are held are needed, for example bootstrapped NMOS transfer switches.
+
+## Second cut: corners, mismatch and the drawn comparator
+
+**Gate reset conducted below VSS.** After a full-scale step from VDD to 0 the plus gate sits near -0.5 V for the whole sampling window. The old NMOS reset had its gate at VSS, so it saw 0.5 V of VGS and pulled the gate up by about 50 mV in 30 ns at fast_hot. That current flowed through the 200 fF plate into VH (hold_settling 2.65 mV at typical, 3.03 mV at fast_hot). The reset is now two NMOS in series. The G-side one takes its gate from G itself while the reset is off (Y tied to G through XMYT), and the VR-side one, with its gate at VSS, blocks a gate pushed high by an upward step. Y is driven high during reset through a PMOS from G_RST, which is reverse biased when off and adds no leakage to G. In a scratch deck of one shifter (plate stepped from VDD to 0 through 10 kOhm with E = 960 stored, fast_hot) the gate drift over 30 ns fell from 52.6 to 7.3 mV and the error on VH from 2.43 to 0.46 mV.
+
+**The G-side switch still leaks at -0.5 V.** With its source at -0.5 V the G-side NMOS has its source-body junction forward biased, which lowers its threshold so much that it leaks about 60 nA at VGS = 0 at fast_hot. Doubling its length only halved that, so the residual drift above is this device. A gate held below G (a capacitive kick on Y after the tie) would cut it by two orders; it is not built.
+
+**Release injection.** The first version of the new reset opened both switches on the G_RST edge. The gate then took most of the G-side switch's channel charge, -1.3 mV at typical and -5.7 mV at fast_hot relative to VR (scratch deck). The VR-side switch now opens about 0.3 ns later, on TIED, so that charge goes to VR. The same deck gives -0.13 mV at typical, -3.9 mV at fast_hot and +1.9 mV at slow_cold. The shift is common to both gates.
+
+**VR settled in microseconds (review F1).** vr_divider was 1.2 MOhm in all, 228 kOhm at VR against 0.94 pF, so the comparator benches released the gate resets with VR still 0.15 to 0.3 V low. Each octant change also moves about 60 fC through VR with 44.6 ns to recover. VR is now ten equal 4.8 kOhm rhigh units, seven above and three below, so the ratio is exact whatever the head resistance, 10 kOhm at VR with 0.5 pF (30 uW at 1.2 V). A smaller capacitor is better here, because the disturbance of a fixed charge decays with R x C.
+
+**Kick at the evaluation edge into unequal plate impedances (review F2).** In a conversion the plus plate sits on VH, floating on 0.45 pF, and the minus plate on the DAC's 2.2 pF, while the loop evaluates with both plates on VH. A common kick on the gates therefore turns into a differential one only in a conversion, where the loop can't see it. A deck of the comparator with the real sampler and the DAC model, a matched pair, the pump off and evaluations in both configurations gave the conversion offset against the loop's (extracted tdamp_pd, vr_divider, preamp and level_shifter):
+
+| XKP and XKN side | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| 1.34 um (first cut) | -1.1 to -1.3 mV (schematic, 3 um sampler switch) | | |
+| 1.15 um (now) | -0.19 to +0.36 mV | -0.16 to +0.16 mV | -0.42 to -0.09 mV |
+| 1.30 um | -0.73 to -0.38 mV | | |
+| 1.45 um | -1.34 to -1.22 mV | | |
+
+The ranges are over the lowest, middle and highest grid levels. 1.15 um is also the smallest MIM the kit allows (1.3225 um2 against 1.30). The result depends on everything on VH: with the first-cut 3 um sampler switch the same capacitor left +1.3 to +1.8 mV at typical. The layout's own coupling from each gate to TAIL, 2.7 fF, is a large part of the kick and can be shielded.
+
+**Decision bench kinder than the converter (review F1, F3, F4).** The bench gave VH a 10 kOhm path to a stiff source while evaluating, released the gate resets with VR unsettled and stopped at 64 LSB from the estimate. VH now comes through the real sampler and floats once SAMPLE falls. VDAC is a DAC model, 2.2 pF to bottom plates held by 50 Ohm with a 2 kOhm DC path, so a kick stays on it as it does on the DAC. A first pass up to the sampling instant reads the held VH, because the pedestal (9 to 16 mV) is far larger than the 1 mV input. The bench now covers plus and minus 191 LSB around every estimate that allows it (36 cases) and prints the gate levels against 0.3 VDD + alpha (plate - E).
+
+**Offset search out of range.** With VH held by the sampler the offset search must reach past the pedestal. The search is now 10 bits of 0.04 mV (plus or minus 20 mV), and the offset is taken against the held VH.
+
+**Offset-loop run stopped at VH.** With VH floating on the sampler and the time step capped at 0.5 ns, ngspice stopped with "timestep too small" on node vh at typical. A 1 TOhm shunt on every node (rshunt, under 1.5 pA anywhere) lets it through. The trapezoidal method ran the same deck 2.3 times faster but stopped the same way, so gear stays.
+
+**Simulation speed.** The time step was capped by the 0.1 ns print step. A 0.5 ns cap moved no decision time by more than 10 ps and saved 20 to 30 % on the whole converter (169 to 136 CPU-s for 1.15 us of one grid level at typical). KLU made no difference here, and reltol 1e-3, 2.8 times faster, moved the scored code from 715 to 706, so it is not used.
+
+**Hold droop at fast_hot (open).** The switch's gate sits at VSS in hold, so the switch is at VGS = 0 against the lower of VIN and VH. sg13_lv NMOS at ff and 85 C leaks 1.2 to 1.9 nA/um there (0.16 nA/um at 15 mV), and a longer device leaks more. The switch is now 2 um instead of 3 (Ron 843 Ohm at slow_cold), which nearly halves the droop (hold_droop.sp at fast_hot: 2.84 mV with a full-scale input step in mid-hold, 0.36 mV with the input held, against 0.12 mV) and cuts the pedestal spread from 1.35 to 0.48 mV. A T-switch whose VH-side gate is kicked below VH met the droop at every corner (0.11 mV at fast_hot) but left a 47 mV pedestal with 8 mV of spread, because its VH-side device switched off about 0.5 ns after the input side and kept both channel charges. A version with its own late gate for the input side cut that to 15 mV and 2.4 mV of spread but lost the droop again (0.31 mV at fast_hot). The pass device parks the VH-side gate near VH + |Vtp|, which is too high at slow_cold for a capacitive kick from a 0-to-VDD node. A lower parking level, a middle node held within 0.3 V of VH through the input side's turn-off, and a series Ron under 1 kOhm at slow_cold are all needed together.
+
+**The plate path leaks onto VH.** With the real level shifter on VH in hold at fast_hot, its off VDAC-side switches add about 4 nA at VH = 0 and 2 nA at VDD (3.3 and 1.6 mV over the hold), more than the sampler's own budget. This is open with the droop above.
+
+**The planted fault stopped reaching the simulation.** The first planted fault swapped the UP and DN drivers in tdamp_pd's schematic. tdamp_pd is now drawn, and every bench simulates its extracted layout, so a schematic patch no longer changes what is simulated. The circuit fault is now in the sampler, which stays a schematic: its gate discharge driven by SAMPLE instead of its complement, aimed at hold_settling.

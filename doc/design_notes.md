@@ -110,3 +110,31 @@ The ranges are over the lowest, middle and highest grid levels. 1.15 um is also 
 **The plate path leaks onto VH.** With the real level shifter on VH in hold at fast_hot, its off VDAC-side switches add about 4 nA at VH = 0 and 2 nA at VDD (3.3 and 1.6 mV over the hold), more than the sampler's own budget. This is open with the droop above.
 
 **The planted fault stopped reaching the simulation.** The first planted fault swapped the UP and DN drivers in tdamp_pd's schematic. tdamp_pd is now drawn, and every bench simulates its extracted layout, so a schematic patch no longer changes what is simulated. The circuit fault is now in the sampler, which stays a schematic: its gate discharge driven by SAMPLE instead of its complement, aimed at hold_settling.
+
+## Layout
+
+**PCells dropped in parallel runs.** KLayout runs started side by side silently left some PCell files unwritten. PCells are now made one at a time and cached under build/layout.
+
+**PCell texts acting as labels.** The PCells carry texts ('sub!', 'well', device names) that the extraction reads as net names, and KLayout adds a context cell unless told not to. The script drops both.
+
+**Via2 caps across a track (M2.b).** Via end caps pointed across a 0.22 um track. Each metal now has its end caps along its own wire.
+
+**Metal2 and Metal1 area (M2.d, M1.d).** Short single-pin tracks, the Metal2 between stacked vias and the via on XMYT's 0.16 um gate strip were too small. Tracks are at least 0.8 um long with 0.4 um pads, and the narrow strip gets a 0.3 um Metal1 pad.
+
+**nBuLay slivers in the pair wells (NBL.a).** The deck grows nBuLay under any well wider than 3 um and merges it with the tap's own, and a 1 x 1 um tap in the 3 um pair well left slivers under 1 um. Each tap is now as tall as the fingers.
+
+**Off-grid shapes.** Averaged centres gave off-grid wires and 0.189 um vias (V2.a to TV1.a). Everything is snapped to the 5 nm grid.
+
+**Small MIMs.** Below about 1.64 um the cmim PCell draws TopMetal1 narrower than TM1.a, and on a minimum MIM the bottom-plate Metal5 came 0.11 um from the top plate's via pad (M5.b). A 1.64 um TopMetal1 tab covers the PCell's own, and the bottom-plate strip overhangs the plate.
+
+**Riser short in charge_pump.** A Metal3 riser below the routing channel hit a track that runs down to its own row and shorted BP to notrim. Risers now go beside the rows or in empty gaps.
+
+**pSD.b.** An unmirrored PMOS next to a mirrored one left the implants 0.09 um apart. 0.5 um more space fixes it.
+
+**Unbalanced preamp coupling.** The first drawing coupled GP to TAIL with 5.5 fF against 2.1 fF for GN. The pair now sits in the middle with each side's circuits mirrored about it and VSS shields outside GP and GN, which leaves 2.72 and 2.59 fF. Each gate still sees 2.7 fF to TAIL, a large part of the evaluation kick (see the F2 note above).
+
+**Unbalanced arbiter loads in tdamp_pd.** NP carried 17.0 fF against 14.0 for NN. The minus chain is now a mirror of the plus chain with alternating tracks, 17.07 and 17.92 fF.
+
+**Gate node coupled to the release timing.** The first level-shifter drawing coupled G to TIED (1.71 fF) and TIE (1.27 fF), which switch right after each gate-reset release, and the stored gate level moved by 9 to 13 mV against 4 to 7 mV in the schematic (one shifter, G_RST falling in 100 ps). G now rises on Metal3 beside the PLATE riser with no channel track, and every coupling from G to a switching net is under 0.02 fF (G to Y 0.39 fF). The release shift is then -2.9 mV at typical, +0.03 mV at slow_cold and -5.4 mV at fast_hot. Shields on both sides of G cut the coupling too but added capacitance to Y, which dumps onto G at the tie, so distance was used instead.
+
+**A swapped pair finger is not an LVS error.** The pair's fingers are grouped by body net with a well each, so a finger swapped to the other side moves into the other well with correct connections. The planted layout fault therefore ties a dummy's drain to the pair's output, which LVS catches.

@@ -4,7 +4,13 @@ CONFIG := signoff/forsac.toml
 
 .PHONY: all rtl cells layout tables test grid signoff octant-edges loop-2000 gate-hold clean
 
-all: rtl cells layout
+all: build/python-packages rtl cells layout
+
+# Python packages that the layout script, its rule check and the tests import
+build/python-packages:
+	python3 -m pip install --quiet --disable-pip-version-check pytest gdstk klayout
+	mkdir -p build
+	touch $@
 
 rtl: build/rtl/forsac_cosim.vvp
 

@@ -57,7 +57,8 @@ XBD dec dec_out vdd 0 logic_buffer
 * charged hold, bootstrap and DAC
 .ic v(vh)={vhx*vdd} v(xsam.xhold.1)={vhx*vdd} v(vin)={vhx*vdd} v(xsam.boot_top)={vdd} v(xsam.xboot.1)={vdd}
 + v(vdac)={vex*vdd} v(xcdac.1)={vex*vdd} v(bot)={vex*vdd}
-+ v(xcmp.bp)={bp0} v(xcmp.xpmp.xholdbp.1)={bp0} v(xcmp.bn)={bn0} v(xcmp.xpmp.xholdbn.1)={bn0}
++ v(xcmp.bp)={bp0} v(xcmp.xpmp.xholdbp.1)={bp0} v(xcmp.xpmp.xstepbp.1)={bp0}
++ v(xcmp.bn)={bn0} v(xcmp.xpmp.xholdbn.1)={bn0} v(xcmp.xpmp.xstepbn.1)={bn0}
 
 .option method=gear reltol=1e-4
 .control

@@ -44,6 +44,7 @@ grid: all
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/comparator.toml
 
 clean:
 	rm -rf build

@@ -190,8 +190,11 @@ def search_code(rows, first_cycle):
 
 
 def held_offset_mv(rows, first_cycle):
-    """Offset of a search against the held VH: the search steps around the source's level."""
-    t = search_read_time(first_cycle)
+    """Offset of a search against the held VH: the search steps around the source's level.
+
+    VH is read in the reset phase before the last trial, because each evaluation kicks it by mV.
+    """
+    t = (rise_ns(first_cycle + SEARCH_BITS - 1) - 0.3) * 1e-9
     pedestal_mv = (value_at(rows, 6, t) - value_at(rows, 5, t)) * 1e3
     return search_offset_mv(search_code(rows, first_cycle)) - pedestal_mv
 

@@ -20,16 +20,23 @@ def test_search_code_to_offset():
 def test_offset_is_taken_against_the_held_vh():
     # the search ends at code 544 around a 0.6 V source; VH was held 2 mV low
     step_v = offset_loop.SEARCH_STEP_MV * 1e-3
+    # VH is read in the reset phase; during the last evaluation it is kicked 3 mV up
     first = 64
-    t = offset_loop.search_read_time(first)
+    t_reset = (offset_loop.rise_ns(first + offset_loop.SEARCH_BITS - 1) - 0.3) * 1e-9
+    t_read = offset_loop.search_read_time(first)
     row = [0.0] * (len(offset_loop.PROBES) + 1)
-    row[0] = t
+    row[0] = t_reset - 1e-9
     row[5 + 1] = 0.6
     row[4 + 1] = 0.6 + 32 * step_v
     row[6 + 1] = 0.598
-    later = list(row)
-    later[0] = t + 1e-9
-    rows = offset_loop.Waves([tuple(row), tuple(later)])
+    reset_end = list(row)
+    reset_end[0] = t_reset + 1e-10
+    kicked = list(row)
+    kicked[0] = t_read - 1e-9
+    kicked[6 + 1] = 0.601
+    after = list(kicked)
+    after[0] = t_read + 1e-9
+    rows = offset_loop.Waves([tuple(r) for r in (row, reset_end, kicked, after)])
     assert offset_loop.held_offset_mv(rows, first) == pytest.approx(32.5 * offset_loop.SEARCH_STEP_MV + 2.0)
 
 

@@ -4,7 +4,7 @@ Forsac is a 10-bit, 2 MS/s separated-block SAR ADC hard macro on IHP SG13G2 for 
 
 Because the hold node and the DAC meet only at the comparator, the comparator's common mode follows the input. Two capacitive level shifters put the PMOS input pair near the same gate voltage at every input level, using the estimate E = 128 x DOUT[9:7] + 64 of the previous conversion. A time-domain loop then cancels the remaining offset by tuning the pair's n-well bodies through a charge pump, with three updates in every sampling window.
 
-This is the first cut: every block is on transistors (schematic with estimated wire loads and junction areas) and the whole converter converts at the typical corner. Corners, mismatch closure, layout, the model and the trim come next. What is not met or not built is listed in signoff/pending.
+This is the second cut. Every block is on transistors. The comparator's leaf cells tdamp_pd, vr_divider, preamp and level_shifter are drawn by layout/comparator.py from the kit's PCells, pass DRC and LVS, and every bench simulates their extracted netlists. charge_pump is drawn but not signed off yet, and the other blocks are schematics with estimated wire loads and junction areas. The model, the trim and the logic's flow come next. What is not met or not built is listed in signoff/pending.
 
 ## Block diagram
 
@@ -40,7 +40,7 @@ The logic's power from Liberty, the model rows, the logic bench and the flow are
 
 ## Set-up and use
 
-The project needs the `signoff` command installed on the machine, with ngspice 45 (with d_cosim and Icarus's ivlng), Icarus Verilog, Python 3 and the IHP SG13G2 kit under $PDK_ROOT. signoff is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is on the pending list.
+The project needs the `signoff` command installed on the machine, with ngspice 45 (with d_cosim and Icarus's ivlng), Icarus Verilog, KLayout, Magic, netgen, Python 3 and the IHP SG13G2 kit under $PDK_ROOT. signoff is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is on the pending list. The Makefile installs the Python packages it uses (pytest, gdstk and klayout) from PyPI.
 
 Two commands do all the set-up:
 
@@ -49,21 +49,22 @@ make grid     # main job: the eight grid inputs converted at typical on transist
 make test     # the project's own tests
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs. The long runs that CI can't hold are make targets whose results are kept in doc/long_runs.md: `make octant-edges` and `make loop-2000`. `make tables` makes the gm/ID and delay tables of sg13_lv_nmos and sg13_lv_pmos that the cells were sized from (into build/sizing).
+`make signoff` runs the whole sign-off of both configurations, and `.ci/run` is what CI runs. `make layout` draws the comparator's cells into build/gds and checks LU.b and the wide-line spacing rules on them with the project's own script. The long runs that CI can't hold are make targets whose results are kept in doc/long_runs.md: `make octant-edges`, `make loop-2000` and `make gate-hold`. `make tables` makes the gm/ID and delay tables of sg13_lv_nmos and sg13_lv_pmos that the cells were sized from (into build/sizing).
 
-CI's wall time on an 8-core machine: 82 minutes for this cut, of which the sign-off took 81 (4857 s), so the 30-minute aim is missed. Most of it is the offset-loop bench's ten mismatch samples.
+CI_TIME_PLACEHOLDER
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | cells/ | one subcircuit a block; cdac.spice is made by gen_cdac.py |
+| layout/ | the gdstk script that draws the comparator's cells from the kit's PCells, and the project's own rule check |
 | rtl/forsac_ctrl.sv | conversion control; forsac_cosim.sv is its d_cosim shell |
 | benches/ | ngspice decks and the command benches with their measurements |
 | sizing/ | the gm/ID and delay sweeps |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | tests of the measurements and the frame bench; tests/faults holds the planted fault |
-| doc/ | design notes, the design review table and the long runs |
+| signoff/ | the two configurations (forsac, the whole converter, and comparator, the drawn cells), the locked limits and the pending list |
+| tests/ | tests of the measurements, the layout rule check and the frame bench; tests/faults holds the planted faults |
+| doc/ | design notes, the design review table, the long runs and a picture of the drawn cells |
 
 ## Ports
 

@@ -111,6 +111,26 @@ The ranges are over the lowest, middle and highest grid levels. 1.15 um is also 
 
 **The planted fault stopped reaching the simulation.** The first planted fault swapped the UP and DN drivers in tdamp_pd's schematic. tdamp_pd is now drawn, and every bench simulates its extracted layout, so a schematic patch no longer changes what is simulated. The circuit fault is now in the sampler, which stays a schematic: its gate discharge driven by SAMPLE instead of its complement, aimed at hold_settling.
 
+**Decision bench without the loop.** The first version of the new decision bench evaluated with the bodies as precharged. The drawn preamp has about 1.5 mV of static offset (its ramps carry 22.9 and 23.8 fF of wiring), so the +1 mV case took the wrong sign at 27 of 36 cases at typical. In the converter the loop cancels that offset, so the bench now lets the loop settle for 24 updates at TRIM 1 first and starts every case from those bodies.
+
+**VH moves after the first evaluation.** VH read before the second evaluation of a case sat 0.67 to 3.2 mV away from VH before the first, although no charge is lost. The preamp's tail floats in reset and decays towards the gates' level, so its resting voltage depends on how long the comparator was idle, and it couples into the gates through Cgs and 2.7 fF of wiring. In a conversion the MSB decision follows 36 ns of idle (m3 and m4) and the other bits 9 ns, so the MSB sees a slightly different offset. The decision bench now places VDAC against VH read before each evaluation, and prints the input it achieved. A tail held at a defined level in reset would remove the effect; it is not built.
+
+**Decision too slow at slow_cold with the drawn cells.** The extracted ramps carry 23 fF of wiring each against the 3 fF estimate, and TAIL 25 fF, so they reach the detectors 20 to 30 % later. At slow_cold the decision takes 8 ns or more (the first cut read 5.1 to 6.5 ns on the schematic). Shrinking the integration capacitors by the wiring would restore the speed but raise the preamp's noise, and the noise row is already missed, so a stronger tail with a matching capacitor is needed. Not fixed.
+
+**Held VH read during an evaluation.** offset_loop first read VH for the pedestal at the search's read-back time, which falls in an evaluation, where each gate kick moves the floating VH by about 4 mV. Its offsets then came out 4.1 to 4.5 mV at every level, against 0.4 mV from the comparator deck that measures both configurations. VH is now read in the reset phase before the last trial. The same run's waves then give -0.21 to +0.28 mV after the last update at typical.
+
+**Trim capacitors under the MIM minimum (review F5).** The 14 lowering units were 1.2996 um2, under MIM.f. They are now 1.15 um square (1.3225 um2), and every MIM in the pump is at least 1.32 um2. The pump bench gives 0.052 to 0.065 mV at TRIM 0 and 1.41 to 1.83 mV at TRIM 7, input-referred, with up and down steps within 1.2 of each other (schematic, three corners).
+
+**Body droop at fast_hot, 1.78 TRIM 0 steps.** The raise islands and the precharge sat at VDD while the bodies were below it, so their transfer PMOS were at VGS = 0 and leaked 2.3 to 2.8 nA into a body 0.1 to 0.2 V down, and the lowering switches leaked 1.85 nA out of a body at VDD. Every path onto a body is now a stack of two PMOS whose middle node floats while the body is held, the raise islands are cleared to VSS outside the window, and a 0.48 pF step capacitor from each body to a node that falls with CP_PRE drops both bodies by 0.14 VDD after reset, near the level the raise and lowering packets hold (VDD - 0.17 V). Every off switch on a body then has its gate at least 0.1 V above its source. The droop is 0.031 to 0.044 steps (pump bench, three corners). The bodies therefore no longer sit at VDD after reset, unlike the architecture's first description.
+
+**Long stack devices injected charge.** A first try used 1 to 2 um long far devices. Every update then lowered both bodies by 0.3 to 0.6 mV, and the TRIM 0 step took the wrong sign at fast_hot. All stack devices are now short.
+
+**Precharge too weak through the raise path.** With 1.5 um devices the bodies were 179 mV short after 60 ns at slow_cold. With 3 um devices they are 10 mV short.
+
+**Lowering trim incomplete in a short pulse.** With 0.2 um stack devices and a 2.7 ns pulse at slow_cold, TRIM 7 fell 20 % and raise over lowering reached 9. The devices are now 0.5 um.
+
+**Set and transfer overlap at fast_hot.** The margin between the island set and the raise transfer was 37 ps. Three inverters of done delay and a 1.2 um set NAND bring it to 65 ps.
+
 ## Layout
 
 **PCells dropped in parallel runs.** KLayout runs started side by side silently left some PCell files unwritten. PCells are now made one at a time and cached under build/layout.

@@ -131,6 +131,8 @@ The ranges are over the lowest, middle and highest grid levels. 1.15 um is also 
 
 **Set and transfer overlap at fast_hot.** The margin between the island set and the raise transfer was 37 ps. Three inverters of done delay and a 1.2 um set NAND bring it to 65 ps.
 
+**Three LSB after an upward step at slow_cold (first pump).** With the charge pump before its rework, the step bench's upward run at slow_cold scored 997 against 994 from reset, over the 1.5 LSB row. A control run held at 96 % gave 994 at every conversion, and the bodies and the held VH at the scored conversion matched it within 0.3 mV and 10 uV, so the cause was not isolated. With the present pump the same case gives 994 (step bench, all three corners score 0 LSB), which shows that the result changed, not that the mechanism is gone.
+
 ## Layout
 
 **PCells dropped in parallel runs.** KLayout runs started side by side silently left some PCell files unwritten. PCells are now made one at a time and cached under build/layout.

@@ -180,17 +180,20 @@ def run_deck(folder):
     return folder
 
 
-def side_by_side(function, items):
-    """Apply function to every item in parallel threads, one ngspice run each, keeping the order."""
+def side_by_side(function, items, share=1):
+    """Apply function to every item in parallel threads, one ngspice run each, keeping the order.
+
+    share below 1 leaves cores to the other instances that signoff runs at the same time.
+    """
     from concurrent.futures import ThreadPoolExecutor
-    workers = max(1, min(len(items), os.cpu_count() or 1))
+    workers = max(1, min(len(items), int((os.cpu_count() or 1) * share)))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(function, items))
 
 
-def run_decks(folders):
+def run_decks(folders, share=1):
     """Run the decks side by side, one ngspice thread each."""
-    return side_by_side(run_deck, folders)
+    return side_by_side(run_deck, folders, share)
 
 
 def simulate_all(runs, inputs):

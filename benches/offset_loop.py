@@ -233,7 +233,8 @@ def main():
         subprocess.run(["iverilog", "-g2012", "-o", str(folder / "offset_search.vvp"),
                         str(converter.ROOT / "benches" / "offset_search.sv")], check=True)
         folders.append(folder)
-    converter.run_decks(folders)
+    # signoff runs the corners and the ten mismatch samples at once, eight levels each
+    converter.run_decks(folders, share=0.5)
 
     print(f"offset_loop at {inputs['corner']}: TRIM {TRIM} held fixed, no trim procedure yet")
     worst_residual, worst_ripple, lowest, gate_points = [], [], [], []

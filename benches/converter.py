@@ -169,13 +169,32 @@ def simulate(run, inputs):
     return run_deck(folder)
 
 
-def run_deck(folder):
-    """Run deck.sp in its folder and fail on any ngspice error."""
+def run_deck(folder, retried=False):
+    """Run deck.sp in its folder and fail on any ngspice error.
+
+    A deck that stops with "timestep too small" is run once more at half its reltol. The first try's
+    deck and log are kept beside it as first_deck.sp and first_deck.log.
+    """
     folder = Path(folder)
     with open(folder / "deck.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        child = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
+    # ngspice's own processor time, for the sign-off's profile; a retry adds to the first try's
+    spent = usage.ru_utime + usage.ru_stime
+    if retried:
+        spent += float((folder / "cpu.txt").read_text().split()[1])
+    (folder / "cpu.txt").write_text(f"cpu_s {spent:.2f}\n")
     text = (folder / "deck.log").read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"^Error|timestep too small|simulation\(s\) aborted", text, re.M):
+    deck_text = (folder / "deck.sp").read_text()
+    tolerance = re.search(r"reltol=([0-9.eE+-]+)", deck_text)
+    if not retried and tolerance and re.search(r"[Tt]imestep too small", text):
+        (folder / "first_deck.sp").write_text(deck_text)
+        (folder / "first_deck.log").write_text(text)
+        tighter = f"reltol={float(tolerance.group(1)) / 2:g}"
+        (folder / "deck.sp").write_text(deck_text.replace(tolerance.group(0), tighter, 1))
+        return run_deck(folder, retried=True)
+    if child.returncode != 0 or re.search(r"^Error|[Tt]imestep too small|simulation\(s\) aborted", text, re.M):
         raise RuntimeError(f"ngspice failed in {folder}; see deck.log")
     return folder
 

@@ -163,3 +163,47 @@ def decision_figures(rows, vdd):
         "gate_error_mv": gate_error,
         "input_error_mv": max(abs(abs(v) - 1.0) for v in inputs),
     }
+
+
+def line_fit(inputs, codes):
+    """Offset and slope of the least-squares line code = offset + slope * input."""
+    if len(inputs) != len(codes) or len(inputs) < 2:
+        raise ValueError("a line needs at least two inputs, each with one code")
+    values = [float(x) for x in inputs]
+    counts = [float(c) for c in codes]
+    if any(math.isnan(v) for v in values + counts):
+        raise ValueError("missing value in the fit data")
+    n = len(values)
+    mean_x = sum(values) / n
+    mean_y = sum(counts) / n
+    sxx = sum((x - mean_x) ** 2 for x in values)
+    if sxx == 0:
+        raise ValueError("all inputs are equal, so no line can be fitted")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(values, counts)) / sxx
+    return mean_y - slope * mean_x, slope
+
+
+def edge_inputs(first_pass, margin=4):
+    """Inputs that the measured transfer puts margin codes below and above each octant edge.
+
+    first_pass maps each edge code to its (input, code) points. The line through all points sets the
+    slope; each edge's mean residual from that line sets its local offset.
+    """
+    points = [p for edge in sorted(first_pass) for p in first_pass[edge]]
+    if not points or any(not first_pass[edge] for edge in first_pass):
+        raise ValueError("every edge needs at least one measured point")
+    offset, slope = line_fit([x for x, _ in points], [c for _, c in points])
+    if slope <= 0:
+        raise ValueError(f"the measured transfer does not rise (slope {slope})")
+    targets = {}
+    for edge, pts in first_pass.items():
+        if edge % 128 or not 128 <= edge <= 896:
+            raise ValueError(f"{edge} is not an octant edge")
+        local = sum(c - (offset + slope * x) for x, c in pts) / len(pts)
+        targets[edge] = tuple((edge + side * margin - offset - local) / slope for side in (-1, 1))
+    return targets
+
+
+def straddles(edge, code_below, code_above):
+    """True when two codes store the estimates of the two octants either side of an edge."""
+    return estimate_code(code_below) == edge - 64 and estimate_code(code_above) == edge + 64

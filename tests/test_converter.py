@@ -36,3 +36,48 @@ def test_frame_edge_order_in_icarus(tmp_path):
                     str(ROOT / "tests" / "rtl" / "forsac_ctrl_tb.sv")], check=True)
     done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
     assert "forsac_ctrl_tb: 0 failures" in done.stdout, done.stdout
+
+
+FAKE_NGSPICE = """#!/bin/sh
+# stands in for ngspice: stops at reltol 2e-4, finishes at 1e-4
+if grep -q "reltol=2e-4" "$2"; then echo "doAnalyses: TRAN:  Timestep too small; time = 6.4e-07"; exit 1; fi
+echo "finished" > done.txt
+"""
+
+
+def fake_ngspice(tmp_path, monkeypatch, script=FAKE_NGSPICE):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    (tools / "ngspice").write_text(script)
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{converter.os.environ['PATH']}")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    return folder
+
+
+def test_a_deck_stopped_by_the_time_step_runs_again_at_half_the_reltol(tmp_path, monkeypatch):
+    folder = fake_ngspice(tmp_path, monkeypatch)
+    (folder / "deck.sp").write_text(".option method=gear reltol=2e-4\n.end\n")
+    converter.run_deck(folder)
+    assert "reltol=0.0001" in (folder / "deck.sp").read_text()
+    assert "reltol=2e-4" in (folder / "first_deck.sp").read_text()
+    assert "Timestep too small" in (folder / "first_deck.log").read_text()
+    assert (folder / "done.txt").exists()
+    assert float((folder / "cpu.txt").read_text().split()[1]) >= 0
+
+
+def test_a_deck_that_stops_twice_fails(tmp_path, monkeypatch):
+    folder = fake_ngspice(tmp_path, monkeypatch, "#!/bin/sh\necho 'Timestep too small'\n")
+    (folder / "deck.sp").write_text(".option reltol=2e-4\n.end\n")
+    with pytest.raises(RuntimeError):
+        converter.run_deck(folder)
+    assert "reltol=0.0001" in (folder / "deck.sp").read_text()
+
+
+def test_a_deck_without_reltol_is_not_run_again(tmp_path, monkeypatch):
+    folder = fake_ngspice(tmp_path, monkeypatch, "#!/bin/sh\necho 'Timestep too small'\n")
+    (folder / "deck.sp").write_text(".option method=gear\n.end\n")
+    with pytest.raises(RuntimeError):
+        converter.run_deck(folder)
+    assert not (folder / "first_deck.sp").exists()

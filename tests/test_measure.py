@@ -180,3 +180,59 @@ def test_gate_level_error_uses_the_design_gain_without_spread():
     assert error == pytest.approx(2.0, rel=1e-6)
     with pytest.raises(ValueError):
         measure.gate_level_error([])
+
+
+def test_line_fit_returns_offset_and_slope():
+    offset, slope = measure.line_fit([0.0, 100.0, 200.0], [-10.0, 91.7, 193.4])
+    assert offset == pytest.approx(-10.0)
+    assert slope == pytest.approx(1.017)
+    with pytest.raises(ValueError):
+        measure.line_fit([1.0, 1.0], [0, 1])
+    with pytest.raises(ValueError):
+        measure.line_fit([1.0], [0])
+
+
+def transfer(x, edge_shift=None):
+    """A converter 10 LSB low at zero with 1.7 % gain error, optionally bent near one edge."""
+    code = -10 + 1.017 * x
+    if edge_shift and abs(x - edge_shift[0]) < 64:
+        code += edge_shift[1]
+    return code
+
+
+def test_edge_inputs_invert_the_measured_transfer():
+    first = {edge: [(edge, transfer(edge))] for edge in range(128, 1024, 128)}
+    targets = measure.edge_inputs(first)
+    for edge, (below, above) in targets.items():
+        assert transfer(below) == pytest.approx(edge - 4, abs=1e-6)
+        assert transfer(above) == pytest.approx(edge + 4, abs=1e-6)
+    # the nominal inputs 4 LSB round edge 128 would both read in octant 0, the derived ones straddle it
+    assert transfer(124) < 128 and transfer(132) < 128
+    assert targets[128] == pytest.approx(((124 + 10) / 1.017, (132 + 10) / 1.017))
+
+
+def test_edge_inputs_follow_a_local_bend_in_either_order():
+    first = {edge: [(edge - 4, transfer(edge - 4, (512, 3))), (edge + 4, transfer(edge + 4, (512, 3)))]
+             for edge in range(128, 1024, 128)}
+    forward = measure.edge_inputs(first)
+    backward = measure.edge_inputs(dict(reversed(list(first.items()))))
+    for edge in forward:
+        assert forward[edge] == pytest.approx(backward[edge])
+    below, above = forward[512]
+    # the global line is pulled by the bend by 3/7 code; the local offset takes most of the rest
+    assert transfer(below, (512, 3)) == pytest.approx(508, abs=0.5)
+    assert transfer(above, (512, 3)) == pytest.approx(516, abs=0.5)
+
+
+@pytest.mark.parametrize("first", [{}, {128: []}, {100: [(100, 90)], 256: [(256, 250)]},
+                                   {128: [(128, 200)], 256: [(256, 100)]}])
+def test_edge_inputs_refuse_bad_first_passes(first):
+    with pytest.raises(ValueError):
+        measure.edge_inputs(first)
+
+
+def test_straddle_needs_the_two_octants_in_their_order():
+    assert measure.straddles(128, 124, 132)
+    assert not measure.straddles(128, 132, 124)
+    assert not measure.straddles(128, 116, 124)
+    assert not measure.straddles(256, 124, 132)

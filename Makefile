@@ -2,7 +2,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/forsac.toml
 
-.PHONY: all rtl cells layout tables test grid signoff octant-edges loop-2000 gate-hold clean
+.PHONY: all rtl cells layout tables test grid signoff octant-edges loop-2000 gate-hold decision-schematic clean
 
 all: build/python-packages rtl cells layout
 
@@ -58,3 +58,7 @@ loop-2000: all
 
 gate-hold: all
 	python3 benches/gate_hold.py --corner fast_hot
+
+# the decision bench on the schematic comparator cells, beside the sign-off's extracted figures
+decision-schematic: all
+	for corner in typical slow_cold fast_hot; do python3 benches/schematic.py decision --corner $$corner || exit 1; done

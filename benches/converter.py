@@ -169,34 +169,49 @@ def simulate(run, inputs):
     return run_deck(folder)
 
 
-def run_deck(folder, retried=False):
+def retry_deck(text, attempt):
+    """The deck for a further try after "timestep too small": half the reltol, then also trapezoidal."""
+    tolerance = re.search(r"reltol=([0-9.eE+-]+)", text)
+    if not tolerance or attempt > 2:
+        return None
+    text = text.replace(tolerance.group(0), f"reltol={float(tolerance.group(1)) / 2:g}", 1)
+    if attempt == 2:
+        if "method=gear" not in text:
+            return None
+        text = text.replace("method=gear", "method=trap", 1)
+    return text
+
+
+def run_deck(folder):
     """Run deck.sp in its folder and fail on any ngspice error.
 
-    A deck that stops with "timestep too small" is run once more at half its reltol. The first try's
-    deck and log are kept beside it as first_deck.sp and first_deck.log.
+    A run at the comparator's balance point can stop with "timestep too small" where the arbiter
+    resolves. Such a deck runs again at half its reltol, and once more with the trapezoidal method as
+    well. Each stopped try's deck and log are kept beside it as tryN_deck.sp and tryN_deck.log.
     """
     folder = Path(folder)
-    with open(folder / "deck.log", "w") as log:
-        child = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(child.pid, 0)
-        child.returncode = os.waitstatus_to_exitcode(status)
-    # ngspice's own processor time, for the sign-off's profile; a retry adds to the first try's
-    spent = usage.ru_utime + usage.ru_stime
-    if retried:
-        spent += float((folder / "cpu.txt").read_text().split()[1])
-    (folder / "cpu.txt").write_text(f"cpu_s {spent:.2f}\n")
-    text = (folder / "deck.log").read_text(errors="replace")
-    deck_text = (folder / "deck.sp").read_text()
-    tolerance = re.search(r"reltol=([0-9.eE+-]+)", deck_text)
-    if not retried and tolerance and re.search(r"[Tt]imestep too small", text):
-        (folder / "first_deck.sp").write_text(deck_text)
-        (folder / "first_deck.log").write_text(text)
-        tighter = f"reltol={float(tolerance.group(1)) / 2:g}"
-        (folder / "deck.sp").write_text(deck_text.replace(tolerance.group(0), tighter, 1))
-        return run_deck(folder, retried=True)
-    if child.returncode != 0 or re.search(r"^Error|[Tt]imestep too small|simulation\(s\) aborted", text, re.M):
-        raise RuntimeError(f"ngspice failed in {folder}; see deck.log")
-    return folder
+    original = (folder / "deck.sp").read_text()
+    spent = 0.0
+    for attempt in (1, 2, 3):
+        with open(folder / "deck.log", "w") as log:
+            child = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                                     stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(child.pid, 0)
+        # ngspice's own processor time over every try, for the sign-off's profile
+        spent += usage.ru_utime + usage.ru_stime
+        (folder / "cpu.txt").write_text(f"cpu_s {spent:.2f}\n")
+        text = (folder / "deck.log").read_text(errors="replace")
+        failed = os.waitstatus_to_exitcode(status) != 0 or re.search(
+            r"^Error|[Tt]imestep too small|simulation\(s\) aborted", text, re.M)
+        if not failed:
+            return folder
+        following = retry_deck(original, attempt) if re.search(r"[Tt]imestep too small", text) else None
+        if following is None:
+            raise RuntimeError(f"ngspice failed in {folder}; see deck.log")
+        (folder / f"try{attempt}_deck.sp").write_text((folder / "deck.sp").read_text())
+        (folder / f"try{attempt}_deck.log").write_text(text)
+        (folder / "deck.sp").write_text(following)
+    raise RuntimeError(f"ngspice failed in {folder} after three tries; see deck.log")
 
 
 def side_by_side(function, items, share=1):

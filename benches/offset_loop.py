@@ -32,8 +32,8 @@ PROBES = ["v(xcmp.bp)", "v(xcmp.bn)", "v(xcmp.up)", "v(xcmp.dn)", "v(vdacs)", "v
 # VH floats on the sampler once the search starts, and with the 0.5 ns step cap gear stopped there with
 # "timestep too small" at typical; a 1 TOhm shunt on every node (under 1.5 pA) lets it through.
 # reltol 2e-4 gave the same offsets within 0.002 mV as 1e-4 and runs 18 % faster; 5e-4 moved them by 2 mV.
-# It stopped six of the sign-off's 104 decks with "timestep too small" at a decision (itl4 = 100 did not
-# help), and those pass at 1e-4, which the runner falls back to for such a deck.
+# Near balance a few decks stop with "timestep too small" where the arbiter resolves; the runner then
+# tries 1e-4, and 1e-4 with the trapezoidal method (design notes).
 SOLVER = ".option method=gear reltol=2e-4 xtrtol=7 rshunt=1e12"
 
 

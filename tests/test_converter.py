@@ -60,19 +60,30 @@ def test_a_deck_stopped_by_the_time_step_runs_again_at_half_the_reltol(tmp_path,
     folder = fake_ngspice(tmp_path, monkeypatch)
     (folder / "deck.sp").write_text(".option method=gear reltol=2e-4\n.end\n")
     converter.run_deck(folder)
-    assert "reltol=0.0001" in (folder / "deck.sp").read_text()
-    assert "reltol=2e-4" in (folder / "first_deck.sp").read_text()
-    assert "Timestep too small" in (folder / "first_deck.log").read_text()
+    assert "method=gear reltol=0.0001" in (folder / "deck.sp").read_text()
+    assert "reltol=2e-4" in (folder / "try1_deck.sp").read_text()
+    assert "Timestep too small" in (folder / "try1_deck.log").read_text()
+    assert not (folder / "try2_deck.sp").exists()
     assert (folder / "done.txt").exists()
     assert float((folder / "cpu.txt").read_text().split()[1]) >= 0
 
 
-def test_a_deck_that_stops_twice_fails(tmp_path, monkeypatch):
+def test_the_third_try_is_trapezoidal_and_a_fourth_is_not_made(tmp_path, monkeypatch):
     folder = fake_ngspice(tmp_path, monkeypatch, "#!/bin/sh\necho 'Timestep too small'\n")
-    (folder / "deck.sp").write_text(".option reltol=2e-4\n.end\n")
+    (folder / "deck.sp").write_text(".option method=gear reltol=2e-4\n.end\n")
     with pytest.raises(RuntimeError):
         converter.run_deck(folder)
-    assert "reltol=0.0001" in (folder / "deck.sp").read_text()
+    assert "method=gear reltol=0.0001" in (folder / "try2_deck.sp").read_text()
+    assert "method=trap reltol=0.0001" in (folder / "deck.sp").read_text()
+    assert not (folder / "try3_deck.sp").exists()
+
+
+def test_other_failures_are_not_run_again(tmp_path, monkeypatch):
+    folder = fake_ngspice(tmp_path, monkeypatch, "#!/bin/sh\necho 'Error: unknown subckt'\n")
+    (folder / "deck.sp").write_text(".option method=gear reltol=2e-4\n.end\n")
+    with pytest.raises(RuntimeError):
+        converter.run_deck(folder)
+    assert not (folder / "try1_deck.sp").exists()
 
 
 def test_a_deck_without_reltol_is_not_run_again(tmp_path, monkeypatch):
@@ -80,4 +91,4 @@ def test_a_deck_without_reltol_is_not_run_again(tmp_path, monkeypatch):
     (folder / "deck.sp").write_text(".option method=gear\n.end\n")
     with pytest.raises(RuntimeError):
         converter.run_deck(folder)
-    assert not (folder / "first_deck.sp").exists()
+    assert not (folder / "try1_deck.sp").exists()

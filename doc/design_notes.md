@@ -105,6 +105,8 @@ The ranges are over the lowest, middle and highest grid levels. 1.15 um is also 
 
 **Sign-off time.** signoff runs its benches one after another and only the corners, samples and a command bench's own decks side by side. The decision deck ran its 36 cases in series, 15 minutes a corner, so the cases are now separate decks run side by side by benches/decision.py. offset_loop is the bulk of the run: 13 instances (three corners and ten mismatch samples) of eight levels, each level about 250 CPU-s alone at typical for 1.65 us and close to twice that with every core busy. reltol 2e-4 gives the same offsets within 0.002 mV as 1e-4 and saves 18 %, 5e-4 moved the second search's offset by 2 mV, and a 1 ns step cap gave nothing. The schematic cells instead of the extracted ones save only 9 %.
 
+**Offset-loop decks stopped at a decision.** The first sign-off rehearsal with reltol 2e-4 lost six of offset_loop's 104 decks (typical and four mismatch samples) to "timestep too small", each 4.1 to 4.4 ns after a rising clock edge, where the arbiter resolves. Once the loop has converged the comparator evaluates near balance, so its regeneration starts from the metastable point; the decision bench, always 1 mV off balance, never stopped. The same decks stopped at the same instants with itl4 = 100, with the search's input bridge cut, with a threshold band on it or an RC before it, and stopped later instead with vntol 1e-5 (three of six by 1 us). At 1e-4 five of the six ran through and one stopped at 906 ns, and with the trapezoidal method at 1e-4 all six ran through. Gear and trapezoidal gave the same bodies within 0.15 mV and the same searched offsets within 0.04 mV, except where the loop dithers at balance and one update took the other direction (scratch copies of the failing decks). The runner now runs a deck that stops this way again at half its reltol, and then once more with the trapezoidal method, and keeps every stopped try beside it.
+
 **Simulation speed.** The time step was capped by the 0.1 ns print step. A 0.5 ns cap moved no decision time by more than 10 ps and saved 20 to 30 % on the whole converter (169 to 136 CPU-s for 1.15 us of one grid level at typical). KLU made no difference here, and reltol 1e-3, 2.8 times faster, moved the scored code from 715 to 706, so it is not used.
 
 **Hold droop at fast_hot (open).** The switch's gate sits at VSS in hold, so the switch is at VGS = 0 against the lower of VIN and VH. sg13_lv NMOS at ff and 85 C leaks 1.2 to 1.9 nA/um there (0.16 nA/um at 15 mV), and a longer device leaks more. The switch is now 2 um instead of 3 (Ron 843 Ohm at slow_cold), which nearly halves the droop (hold_droop.sp at fast_hot: 2.84 mV with a full-scale input step in mid-hold, 0.36 mV with the input held, against 0.12 mV) and cuts the pedestal spread from 1.35 to 0.48 mV. A T-switch whose VH-side gate is kicked below VH met the droop at every corner (0.11 mV at fast_hot) but left a 47 mV pedestal with 8 mV of spread, because its VH-side device switched off about 0.5 ns after the input side and kept both channel charges. A version with its own late gate for the input side cut that to 15 mV and 2.4 mV of spread but lost the droop again (0.31 mV at fast_hot). The pass device parks the VH-side gate near VH + |Vtp|, which is too high at slow_cold for a capacitive kick from a 0-to-VDD node. A lower parking level, a middle node held within 0.3 V of VH through the input side's turn-off, and a series Ron under 1 kOhm at slow_cold are all needed together.

@@ -119,13 +119,13 @@ The first cut was reviewed once it converted at every corner. Each finding was s
      - serious
      - vr_divider is ten equal rhigh units, 10 kOhm at VR with 0.5 pF. Benches power up with 60 ns of body precharge and 65 ns of gate reset.
      - decision and offset_loop print gate_error_mv, each gate against 0.3 VDD + alpha (plate - E) with alpha fitted, and a project row fails it above 5 mV.
-     - VR now settles in a few ns. gate_error_mv reads 6.9 mV in offset_loop and 6.7 mV in decision at typical, all gates low by a similar amount, which is the gate reset's release injection and the extracted layout's coupling onto G. Open.
+     - VR now settles in a few ns. In the sign-off rehearsal of 24 December gate_error_mv reads 5.03, 22.1 and 6.32 mV in decision and 5.23 and 7.96 mV in offset_loop (typical, slow_cold, fast_hot; offset_loop gives no value at slow_cold), all gates low by a similar amount: the gate reset's release injection, and at slow_cold a reset that has not settled. Open (signoff/pending).
    * - F2
      - The pair's kick at the evaluation edge works into unequal plate impedances in a conversion, an offset of about -1 mV that the loop can't see.
      - serious
      - XKP and XKN resized to null the kick at the evaluation edge with the extracted layout (1.15 um, the kit's smallest MIM).
      - offset_loop's offset in conversion configuration at every level and corner; a comparator deck that measures both configurations.
-     - Conversion offset against the loop's, matched pair: -0.42 to +0.36 mV over the three corners (design notes). With the loop's TRIM 1 ripple that is still above 0.6 mV. Open.
+     - Conversion offset against the loop's, matched pair: -0.42 to +0.36 mV over the three corners (design notes). offset_loop in the rehearsal of 24 December: -0.21 to +0.30 mV after the last update at typical, +0.46 to +0.71 mV at fast_hot, but a residual of 1.18 mV at typical and 1.23 to 2.90 mV over the mismatch samples with the TRIM 1 ripple. Open.
    * - F3
      - Benches held VH through 10 kOhm to a stiff source while evaluating in conversion configuration.
      - serious
@@ -143,19 +143,19 @@ The first cut was reviewed once it converted at every corner. Each finding was s
      - serious
      - Resized, trim steps rechecked.
      - comparator DRC once the pump is listed; pump bench.
-     - See signoff/pending.
+     - Pump bench in the rehearsal of 24 December: TRIM 0 step 0.052 to 0.065 mV, TRIM 7 1.41 to 1.82 mV, up over down 1.16 to 1.20, droop 0.031 to 0.044 steps. The pump's layout is not in the comparator configuration yet (signoff/pending).
    * - F6
      - The octant-edge run's inputs sat 4 LSB from each edge, inside the converter's own offset, so four of seven edges were never crossed.
      - serious
      - Inputs from the measured transfer, E printed, failing unless the cases straddle the edge. The offset is the sampler's pedestal and the gain error the DAC's top-plate load (README).
      - make octant-edges.
-     - The run is not reworked yet. Open.
+     - make octant-edges of 24 December (schematic, typical): all seven edges straddled, steps 8 or 9. Done. The causes of the offset and gain error are in the README, partly as hypotheses.
    * - F7
      - The NMOS gate reset conducted with its gate below VSS (hold_settling 2.65 mV, 3.9 fC lost at E = 960).
      - serious
      - The G-side reset switch takes its gate from G when off, and a second switch blocks the high side.
      - sampler bench at every corner; make gate-hold.
-     - See the README's results.
+     - hold_settling in the rehearsal of 24 December: 0.559 mV at typical and 0.577 at fast_hot (2.65 and 3.03 before), but 0.661 mV at slow_cold, first run there, against 0.6. make gate-hold not rerun. Open.
    * - F8
      - The pair's offset against gate voltage, not measured, sets the SNDR row.
      - minor

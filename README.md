@@ -4,7 +4,7 @@ Forsac is a 10-bit, 2 MS/s separated-block SAR ADC hard macro on IHP SG13G2 for 
 
 Because the hold node and the DAC meet only at the comparator, the comparator's common mode follows the input. Two capacitive level shifters put the PMOS input pair near the same gate voltage at every input level, using the estimate E = 128 x DOUT[9:7] + 64 of the previous conversion. A time-domain loop then cancels the remaining offset by tuning the pair's n-well bodies through a charge pump, with three updates in every sampling window.
 
-This is the second cut. Every block is on transistors. The comparator's leaf cells tdamp_pd, vr_divider, preamp and level_shifter are drawn by layout/comparator.py from the kit's PCells, pass DRC and LVS, and every bench simulates their extracted netlists. charge_pump is drawn but not signed off yet, and the other blocks are schematics with estimated wire loads and junction areas. The model, the trim and the logic's flow come next. What is not met or not built is listed in signoff/pending.
+This is the second cut. Every block is on transistors. The comparator's leaf cells tdamp_pd, vr_divider, preamp and level_shifter are drawn by layout/comparator.py from the kit's PCells, pass DRC and LVS, and every bench simulates their extracted netlists. charge_pump is drawn but not signed off yet, and the other blocks are schematics with estimated wire loads and junction areas. The comparator is too slow at slow_cold with its drawn wiring, which spoils the converter's rows there. The model, the trim and the logic's flow come next. What is not met or not built is listed in signoff/pending.
 
 ## Block diagram
 
@@ -23,20 +23,40 @@ This is the second cut. Every block is on transistors. The comparator's leaf cel
 
 ## Results
 
-Every figure below is from a schematic simulation with the kit's cparasitic wire-load estimates. No layout exists yet. They come from the whole sign-off run of this cut, `signoff run signoff/forsac.toml` on a clean clone, with TRIM held at 1 because the trim procedure is not built yet. The offset rows were read again from that run's saved waves after a fix to the search's read-back (see doc/design_notes.md). The decision bench was changed after that run to power up from 0 V with a full body precharge, and was rerun alone at typical and slow_cold. Its fast_hot figure is from the earlier deck.
+The figures come from one sign-off rehearsal of 24 December: `.ci/run` on a clean clone with an empty HOME, both configurations side by side on 8 cores, TRIM held at 1 because the trim procedure is not built. In the converter configuration (forsac) the comparator's four drawn cells are simulated as extracted and the other cells as schematics. The schematic figures of the comparator come from `make decision-schematic` of the same day, the decision bench run outside signoff on the schematic cells.
+
+Comparator, decision bench (limit 7 ns, 1 mV differential, every grid level, octant edge and 191 LSB move):
+
+| Run | typical | slow_cold | fast_hot | Met |
+|---|---|---|---|---|
+| extracted, comparator configuration | 6.20 ns | 8.93 ns, 41 of 72 decisions missed | 3.62 ns | no |
+| extracted, forsac configuration | 6.20 ns | 8.93 ns, 41 of 72 missed | 3.62 ns | no |
+| schematic, `make decision-schematic` | 4.68 ns | 8.93 ns, 17 of 72 missed | 8.93 ns, 2 of 72 missed | no |
+
+The comparator configuration also passes DRC, LVS and extraction of the four cells, and catches its planted layout fault.
+
+Converter (forsac configuration):
 
 | Row | Limit | typical | slow_cold | fast_hot | Met |
 |---|---|---|---|---|---|
-| function_typical, grid_linearity (fit error) | 1.5 LSB | 0.464 | 0.405 | 0.583 | yes |
-| decision_time | 7 ns | wrong sign at three octant edges, others 3.1 to 3.8 | wrong sign at four octant edges, others 5.1 to 6.5 | 2.52 (earlier deck) | no |
-| comparator_noise (estimate from .noise) | 0.3 mV | 0.306 | 0.256 | 0.349 | no |
-| hold_settling | 0.6 mV | 2.65 | 1.49 | 3.03 | no |
-| residual_offset (10 mismatch samples, typical) | 0.6 mV | 2.09 worst | | | no |
-| loop_stability | 1 LSB | 0.56 | 1.15 | 0.61 | no |
-| loop_startup | 0.6 mV | 1.48 | 0.64 | 1.79 | no |
-| power, analog supply and input source only | 260 uW | 29.2 | | | not judged |
+| function_typical, grid_linearity (fit error) | 1.5 LSB | 1.27 | 4.75 | 0.67 | no |
+| step_recovery (project row) | 1.5 LSB | 1 | 15 | 0 | no |
+| comparator_noise (estimate from .noise) | 0.3 mV | 0.301 | 0.264 | 0.343 | no |
+| hold_settling | 0.6 mV | 0.559 | 0.661 | 0.577 | no |
+| residual_offset (10 mismatch samples, typical) | 0.6 mV | 1.23 to 2.90 (1.18 without mismatch) | | | no |
+| loop_stability (ripple) | 1 LSB | 0.92 (up to 3.05 over the samples) | no value: the loop stalls | 1.10 | no |
+| loop_startup | 0.6 mV | 0.56 | 18.06 | 0.65 | no |
+| hold_droop (project row) | 0.12 mV | 0.59 | 0.89 | 5.55 | no |
+| pump TRIM 0 and TRIM 7 steps, up over down (project rows) | | 0.058 and 1.63 mV, 1.18 | 0.052 and 1.41 mV, 1.20 | 0.065 and 1.82 mV, 1.16 | yes |
+| power, analog supply and input source only | 260 uW | 67.6 | | | not judged |
 
-The logic's power from Liberty, the model rows, the logic bench and the flow are not built. signoff/pending lists every open item with its reason, and CI prints it. The misses above have two main causes, both described in doc/design_notes.md. First, the minus shifter's switch injection at m3 is an offset that the loop never sees. Second, the gate reset switch conducts when a full-scale step pushes a gate below VSS.
+At slow_cold the comparator does not decide within the high phase in about half the decision bench's cases. The grid's first conversions after reset then read 1023 at the upper levels, the step bench's first codes go wrong, and the offset loop leaves its bodies near their post-reset level, so the search runs out of range. The logic's power from Liberty, the model rows, the logic bench and the flow are not built. signoff/pending lists every open item with its reason, and CI prints it.
+
+The octant-edge run (`make octant-edges`, schematic at typical) now takes its inputs from the measured transfer. It straddles all seven edges, and every step is 8 or 9 codes (doc/long_runs.md).
+
+### Offset and gain error of the converter
+
+The first pass of that run gives code = -7.1 + 1.017 x input (LSB of the supply), and the grid at typical in the sign-off gives about -8 LSB and +2.5 %. Two causes fit these figures; neither has been separated out by its own run. The offset is the sampler's pedestal: the decision bench reads the held VH 9 to 16 mV below its source, which is 8 to 14 LSB. The gain error is the load on the DAC's top plate. The minus level shifter's series capacitors (about 48 fF from the drawn values) and 30 fF of wiring sit on 2.2 pF, which attenuates every DAC step by about 3.5 %. The code must then rise by as much to balance VH. The pedestal's change across the range and the plus shifter's share of VH move the figure down from that estimate. The model issue will take both from the transistor runs.
 
 ## Set-up and use
 
@@ -49,9 +69,9 @@ make grid     # main job: the eight grid inputs converted at typical on transist
 make test     # the project's own tests
 ```
 
-`make signoff` runs the whole sign-off of both configurations, and `.ci/run` is what CI runs. `make layout` draws the comparator's cells into build/gds and checks LU.b and the wide-line spacing rules on them with the project's own script. The long runs that CI can't hold are make targets whose results are kept in doc/long_runs.md: `make octant-edges`, `make loop-2000` and `make gate-hold`. `make tables` makes the gm/ID and delay tables of sg13_lv_nmos and sg13_lv_pmos that the cells were sized from (into build/sizing).
+`make signoff` runs the whole sign-off of both configurations, and `.ci/run` is what CI runs. `make layout` draws the comparator's cells into build/gds and checks LU.b and the wide-line spacing rules on them with the project's own script. The long runs that CI can't hold are make targets whose results are kept in doc/long_runs.md: `make octant-edges`, `make loop-2000`, `make gate-hold` and `make decision-schematic`. `make tables` makes the gm/ID and delay tables of sg13_lv_nmos and sg13_lv_pmos that the cells were sized from (into build/sizing).
 
-CI_TIME_PLACEHOLDER
+The sign-off of both configurations took 90 minutes of wall time on 8 cores in the rehearsal of 24 December, against the 45 minutes aimed at. The profile is in doc/design_notes.md.
 
 ## Files
 

@@ -107,6 +107,21 @@ The ranges are over the lowest, middle and highest grid levels. 1.15 um is also 
 
 **Offset-loop decks stopped at a decision.** The first sign-off rehearsal with reltol 2e-4 lost six of offset_loop's 104 decks (typical and four mismatch samples) to "timestep too small", each 4.1 to 4.4 ns after a rising clock edge, where the arbiter resolves. Once the loop has converged the comparator evaluates near balance, so its regeneration starts from the metastable point; the decision bench, always 1 mV off balance, never stopped. The same decks stopped at the same instants with itl4 = 100, with the search's input bridge cut, with a threshold band on it or an RC before it, and stopped later instead with vntol 1e-5 (three of six by 1 us). At 1e-4 five of the six ran through and one stopped at 906 ns, and with the trapezoidal method at 1e-4 all six ran through. Gear and trapezoidal gave the same bodies within 0.15 mV and the same searched offsets within 0.04 mV, except where the loop dithers at balance and one update took the other direction (scratch copies of the failing decks). The runner now runs a deck that stops this way again at half its reltol, and then once more with the trapezoidal method, and keeps every stopped try beside it.
 
+**Profile of the sign-off.** The sign-off rehearsal of 24 December (both configurations side by side, `.ci/run` on a clean clone, 8 cores, extracted comparator cells) took 90 minutes of wall time. The command benches' figures are ngspice's own processor time, which the runner keeps for every deck (retries included), against the simulated time of each deck's transient. The plain-deck benches keep no processor time; their wall time under the full load is given instead.
+
+| Bench | Configuration | Decks | Simulated us | CPU-s | CPU-s per simulated us | Share of the CPU-s listed |
+|---|---|---|---|---|---|---|
+| offset_loop (3 corners, 10 mismatch samples, 8 levels) | forsac | 104 | 172.1 | 22872 | 133 | 61.8 % |
+| grid (whole converter) | forsac | 24 | 28.8 | 5404 | 187 | 14.6 % |
+| steps (whole converter) | forsac | 6 | 13.2 | 2344 | 178 | 6.3 % |
+| decision | forsac | 111 | 28.0 | 2020 | 72 | 5.5 % |
+| decision | comparator | 111 | 28.0 | 1915 | 68 | 5.2 % |
+| power (whole converter) | forsac | 8 | 9.6 | 1820 | 189 | 4.9 % |
+| startup | forsac | 3 | 8.0 | 643 | 81 | 1.7 % |
+| sampler, hold_droop, pump, noise | forsac | one a corner | | 910 to 990, 216 to 236, 226 to 319 and 17 to 35 s of wall time a corner under load | | |
+
+The plan's budgets are 60 CPU-s per simulated us for the whole converter and 20 for the comparator benches; both are missed by 3 to 7 times, and the 45-minute sign-off by a factor of two. Alone on one core, the same offset-loop deck runs at about 95 CPU-s per us (400 ns in 38 s), so about 30 % of the figures above is the cost of eight runs sharing the machine's caches and memory. Gains tried so far: the 0.5 ns step cap, trtol back to 7, decision cases as separate decks, reltol 2e-4 in offset_loop (18 %); the trapezoidal method is 24 % faster on the offset-loop deck but is kept as the last retry only, and KLU saved 3 %. The offset-loop bench is the lever: 13 instances of eight 1.65 us levels, of which 1.15 us is the loop settling from its precharge.
+
 **Simulation speed.** The time step was capped by the 0.1 ns print step. A 0.5 ns cap moved no decision time by more than 10 ps and saved 20 to 30 % on the whole converter (169 to 136 CPU-s for 1.15 us of one grid level at typical). KLU made no difference here, and reltol 1e-3, 2.8 times faster, moved the scored code from 715 to 706, so it is not used.
 
 **Hold droop at fast_hot (open).** The switch's gate sits at VSS in hold, so the switch is at VGS = 0 against the lower of VIN and VH. sg13_lv NMOS at ff and 85 C leaks 1.2 to 1.9 nA/um there (0.16 nA/um at 15 mV), and a longer device leaks more. The switch is now 2 um instead of 3 (Ron 843 Ohm at slow_cold), which nearly halves the droop (hold_droop.sp at fast_hot: 2.84 mV with a full-scale input step in mid-hold, 0.36 mV with the input held, against 0.12 mV) and cuts the pedestal spread from 1.35 to 0.48 mV. A T-switch whose VH-side gate is kicked below VH met the droop at every corner (0.11 mV at fast_hot) but left a 47 mV pedestal with 8 mV of spread, because its VH-side device switched off about 0.5 ns after the input side and kept both channel charges. A version with its own late gate for the input side cut that to 15 mV and 2.4 mV of spread but lost the droop again (0.31 mV at fast_hot). The pass device parks the VH-side gate near VH + |Vtp|, which is too high at slow_cold for a capacitive kick from a 0-to-VDD node. A lower parking level, a middle node held within 0.3 V of VH through the input side's turn-off, and a series Ron under 1 kOhm at slow_cold are all needed together.
@@ -122,6 +137,8 @@ The ranges are over the lowest, middle and highest grid levels. 1.15 um is also 
 **Decision too slow at slow_cold with the drawn cells.** The extracted ramps carry 23 fF of wiring each against the 3 fF estimate, and TAIL 25 fF, so they reach the detectors 20 to 30 % later. At slow_cold the decision takes 8 ns or more (the first cut read 5.1 to 6.5 ns on the schematic). Shrinking the integration capacitors by the wiring would restore the speed but raise the preamp's noise, and the noise row is already missed, so a stronger tail with a matching capacitor is needed. Not fixed.
 
 **Held VH read during an evaluation.** offset_loop first read VH for the pedestal at the search's read-back time, which falls in an evaluation, where each gate kick moves the floating VH by about 4 mV. Its offsets then came out 4.1 to 4.5 mV at every level, against 0.4 mV from the comparator deck that measures both configurations. VH is now read in the reset phase before the last trial. The same run's waves then give -0.21 to +0.28 mV after the last update at typical.
+
+**The converter's slow_cold rows fall with the drawn comparator.** With the extracted cells in every bench, the sign-off rehearsal of 24 December missed grid_linearity (4.75 LSB), step_recovery (15 LSB), loop_startup (18 mV) and loop_stability (no value) at slow_cold, all of which the first cut's schematic met or nearly met. The decision bench misses 41 of 72 decisions there, the grid's upper levels read 1023 in their first conversion, and offset_loop leaves the bodies at their post-reset level with offsets of +7 to +24 mV, so its search runs out of its 20 mV range. The common cause is taken to be the decision time; it is not fixed (see "Decision too slow at slow_cold" above). hold_settling at slow_cold, 0.661 mV, was first run in the same rehearsal and is not explained yet.
 
 **Trim capacitors under the MIM minimum (review F5).** The 14 lowering units were 1.2996 um2, under MIM.f. They are now 1.15 um square (1.3225 um2), and every MIM in the pump is at least 1.32 um2. The pump bench gives 0.052 to 0.065 mV at TRIM 0 and 1.41 to 1.83 mV at TRIM 7, input-referred, with up and down steps within 1.2 of each other (schematic, three corners).
 

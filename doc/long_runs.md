@@ -4,19 +4,25 @@ These runs are too long for CI. Each is a make target, and its last result is ke
 
 ## Octant edges (`make octant-edges`)
 
-DC inputs 4 LSB below and 4 LSB above each octant edge are converted twice from reset, on transistors at typical, and the second code is scored. Across an edge the code must step by 8 plus or minus 1, because a shifter charge error would show there as a jump.
+A first pass converts each edge's nominal input twice from reset and fits a line to the second codes. The second pass converts the inputs that the fit puts 4 codes below and above each octant edge, twice from reset. The first conversion stores the estimate E that the second one uses, so an edge counts only when the two first codes store the estimates of the octants either side of it, and across it the second code must step by 8 plus or minus 1. The run uses the schematic cells throughout, the comparator's drawn cells included.
 
-Run of 23 December, schematic at typical: every edge passes.
+Run of 24 December, schematic at typical, TRIM 1: the first pass gave code = -7.14 + 1.01702 x input (LSB of the supply). Every edge was straddled and passes.
 
-| Edge | Code 4 LSB below | Code 4 LSB above | Step |
-|---|---|---|---|
-| 128 | 116 | 124 | 8 |
-| 256 | 246 | 254 | 8 |
-| 384 | 375 | 383 | 8 |
-| 512 | 505 | 514 | 9 |
-| 640 | 636 | 644 | 8 |
-| 768 | 766 | 774 | 8 |
-| 896 | 897 | 905 | 8 |
+| Edge | Inputs (LSB) | First codes | E stored | Second codes | Step |
+|---|---|---|---|---|---|
+| 128 | 128.00, 135.87 | 124, 132 | 64, 192 | 124, 132 | 8 |
+| 256 | 255.02, 262.88 | 253, 261 | 192, 320 | 252, 260 | 8 |
+| 384 | 381.05, 388.92 | 381, 388 | 320, 448 | 380, 388 | 8 |
+| 512 | 507.08, 514.95 | 508, 517 | 448, 576 | 508, 516 | 8 |
+| 640 | 633.12, 640.98 | 637, 645 | 576, 704 | 636, 644 | 8 |
+| 768 | 758.17, 766.03 | 764, 772 | 704, 832 | 764, 772 | 8 |
+| 896 | 883.22, 891.08 | 892, 899 | 832, 960 | 891, 900 | 9 |
+
+The run of 23 December, with inputs 4 LSB from each nominal edge, crossed only three of the seven edges.
+
+## Decision bench on the schematic cells (`make decision-schematic`)
+
+The decision bench run outside signoff with the comparator's schematic cells, which since the drawing carry no wire-load estimates. Run of 24 December: 4.68 ns at typical with no missed decision; at slow_cold 17 of 72 decisions and at fast_hot 2 of 72 were not made within the 8.9 ns high phase (the figure then reads 8.93 ns). Gate level error 5.29, 16.6 and 6.83 mV, input error 0.20, 0.27 and 0.33 mV. The fast_hot misses were not looked into in this session; the extracted comparator makes every decision there.
 
 ## Gate hold at the deepest trial (`make gate-hold`)
 

@@ -12,19 +12,8 @@ def fit_error_lsb(inputs, codes):
     """Largest distance in LSB of a code from the least-squares line through all codes."""
     if len(inputs) != len(codes) or len(inputs) < 3:
         raise ValueError("a line fit needs at least three inputs, each with one code")
-    values = [float(x) for x in inputs]
-    counts = [float(c) for c in codes]
-    if any(math.isnan(v) for v in values + counts):
-        raise ValueError("missing value in the fit data")
-    n = len(values)
-    mean_x = sum(values) / n
-    mean_y = sum(counts) / n
-    sxx = sum((x - mean_x) ** 2 for x in values)
-    if sxx == 0:
-        raise ValueError("all inputs are equal, so no line can be fitted")
-    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(values, counts)) / sxx
-    offset = mean_y - slope * mean_x
-    return max(abs(y - (offset + slope * x)) for x, y in zip(values, counts))
+    offset, slope = line_fit(inputs, codes)
+    return max(abs(float(y) - (offset + slope * float(x))) for x, y in zip(inputs, codes))
 
 
 def estimate_code(code):

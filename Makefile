@@ -55,6 +55,7 @@ octant-edges: all
 
 loop-2000: all
 	python3 benches/offset_loop.py --local typical --updates 2000 --levels 0,7
+	python3 benches/offset_loop.py --local fast_hot --updates 2000 --levels 0,7
 
 gate-hold: all
 	python3 benches/gate_hold.py --corner fast_hot

@@ -270,6 +270,53 @@ def local_inputs(corner, folder):
     return {"corner": corner, "vdd": vdd, "header": str(header), "netlist": str(netlist), "folder": folder}
 
 
+def subcircuit_lines(netlist_text, name):
+    """Element lines of one subcircuit of a netlist, continuation lines joined."""
+    lines, inside = [], False
+    for raw in netlist_text.splitlines():
+        line = raw.strip()
+        words = line.split()
+        if words[:2] and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            inside = True
+            continue
+        if inside and words and words[0].lower() == ".ends":
+            return lines
+        if inside and line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif inside and line and not line.startswith("*"):
+            lines.append(line)
+    raise ValueError(f"no subcircuit {name} in the netlist")
+
+
+def settled_comparator(netlist_text, vdd, plate_v, instance="xcmp"):
+    """Initial conditions that start the comparator's reset level and gates settled, for a deck run with uic.
+
+    VR and both gates start at 0.3 VDD with the plates at PLATE_V. A MIM's charge sits on its internal
+    node, the one beside its first terminal, so every MIM on VR or on a gate gets that node set too, to
+    its first terminal's level. Kit MIMs are found by name whatever the extraction called them.
+    """
+    reset = 0.3 * vdd
+    levels = {"vr": reset, "g": reset, "plate": plate_v, "vss": 0.0, "vdd": vdd}
+    points = {f"{instance}.vr": reset, f"{instance}.gp": reset, f"{instance}.gn": reset}
+    for cell, parent, watched in (("vr_divider", "xvr", ("vr",)), ("level_shifter", "xshp", ("g",)),
+                                  ("level_shifter", "xshn", ("g",))):
+        found = 0
+        for line in subcircuit_lines(netlist_text, cell):
+            words = line.split()
+            if len(words) < 4 or words[3].lower() != "cap_cmim":
+                continue
+            plus, minus = words[1].lower(), words[2].lower()
+            if plus not in watched and minus not in watched:
+                continue
+            if plus not in levels:
+                raise ValueError(f"{cell}: {words[0]} has its first terminal on {words[1]}, of no known level")
+            points[f"{instance}.{parent}.{words[0].lower()}.1"] = levels[plus]
+            found += 1
+        if not found:
+            raise ValueError(f"{cell}: no MIM on {' or '.join(watched)}")
+    return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in points.items())
+
+
 def bench_inputs(local_corner=None, folder=None):
     """signoff's inputs, or local ones for a make target."""
     if local_corner:

@@ -59,8 +59,11 @@ def deck(title, inputs, params, control):
     if DEFAULTS not in text:
         raise SystemExit(f"{CIRCUIT} lost its parameter line")
     body = text.replace(DEFAULTS, ".param " + " ".join(f"{name}={value}" for name, value in values.items()))
+    # VR and the gates start settled (review F1): at slow_cold 65 ns of reset from 0 V left them 9 mV short
+    start = converter.settled_comparator(Path(inputs["netlist"]).read_text(), inputs["vdd"],
+                                         float(values["vex"]) * inputs["vdd"])
     return "\n".join([f"* {title}", f".include {inputs['header']}", f".include {inputs['netlist']}", body,
-                      SOLVER, ".control", "set noaskquit", control, ".endc", ".end", ""])
+                      start, SOLVER, ".control", "set noaskquit", control, ".endc", ".end", ""])
 
 
 SETTLE_CONTROL = """tran 20p 512n 0 0.5n uic

@@ -6,7 +6,8 @@
 * tested as the converter uses it, with its offset cancelled.
 * The cases run side by side as separate decks, because one deck for all of them took 15 minutes a
 * corner and signoff runs its benches one after another.
-* The comparator powers up with 65 ns of gate reset, so VR and the gates start settled. VH, the
+* VR, both gates and the MIMs on them start at their settled levels (an .ic line that
+* benches/decision.py adds), and 65 ns of gate reset holds them there. VH, the
 * bootstrap capacitor and the bodies start charged by .ic on the capacitors' own nodes, because a
 * capacitor's internal node would otherwise hold them at 0 V. For each case a first pass up to the
 * second evaluation reads the held VH before each evaluation, so the second pass can place VDAC

@@ -128,6 +128,8 @@ def deck(level, estimate, vdd, updates, trim, folder, header, netlist):
               f"ASEARCH [d_clk d_go d_dec] [{bits}] search",
               f"ASOUT [{bits}] [{' '.join(f's{b}a' for b in range(SEARCH_BITS - 1, -1, -1))}] to_bench",
               "",
+              # VR and the gates start settled (review F1), except when the run starts from a supply ramp
+              "" if START_NS else converter.settled_comparator(Path(netlist).read_text(), vdd, ve),
               SOLVER,
               ".control", "set noaskquit",
               "save " + " ".join(PROBES),
@@ -219,7 +221,7 @@ def main():
     args = parser.parse_args()
     global START_NS
     START_NS = args.supply_ramp_ns
-    inputs = converter.bench_inputs(args.local, converter.ROOT / "build" / "long" / f"loop_{args.updates}")
+    inputs = converter.bench_inputs(args.local, converter.ROOT / "build" / "long" / f"loop_{args.updates}_{args.local}")
     vdd = inputs["vdd"]
     grid = measure.grid_levels(vdd)
     chosen = [int(k) for k in args.levels.split(",")]

@@ -25,15 +25,19 @@ XMN3 ONDACB ONDAC VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u
 XMP4 ENDAC ONDACB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMN4 ENDAC ONDACB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* plate to VH, about 4 kOhm worst against 200 fF; small, because its charge injection at m3 is offset the loop never sees
-XMNH PLATE ENH VH VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPH PLATE ONHB VH VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* plate to VH. Near mid-supply at slow_cold both devices sit at VGS = VDD/2 with their bodies 0.54 V back,
+* so a 0.5u/1u pair is about 300 kOhm there and the plate lagged VH and VDAC by several mV; eight times
+* that width is about 40 kOhm, which settles the plate's 60 fF in a few ns. Wider switches inject more
+* charge at m3 and leak more onto VH in hold at fast_hot (design notes).
+XMNH PLATE ENH VH VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; about 40 kOhm with XMPH at mid-supply at slow_cold
+XMPH PLATE ONHB VH VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; twice the NMOS
 
 * plate to VDAC, same size
-XMND PLATE ENDAC VDAC VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPD PLATE ONDACB VDAC VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMND PLATE ENDAC VDAC VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; same as XMNH
+XMPD PLATE ONDACB VDAC VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; same as XMPH
 
-* coupling and gate load: alpha = 200 / (200 + 60) = 0.77, with the pair and its kick capacitor near 12 fF of the 60
+* coupling and gate load: alpha = 200 / (200 + 60) = 0.77 as drawn here; with the 16 um pair, its kick
+* capacitor and the drawn wiring the decision bench fits about 0.69
 XCS PLATE G cap_cmim w=11.4u l=11.4u
 XCX G VSS cap_cmim w=5.4u l=5.4u
 

@@ -18,13 +18,13 @@ XSDN1N SENN1 OUTN VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28
 XSDN1P SENN1 OUTN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same as XSDP1P
 XSDN2N SENN2 SENN1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum logic
 XSDN2P SENN2 SENN1 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum logic
-XSTP STOP1 SENP2 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; full VSG while on, small drop beside the tail
-XSTN STOP2 SENN2 STOP1 VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same as XSTP
-XTAIL TAIL CLKB STOP2 VDD sg13_lv_pmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; triode resistor, about 30 uA for a 3.8 ns decision at typical
+XSTP STOP1 SENP2 VDD VDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; full VSG while on; wide, because at slow_cold with a gate at 0.48 V the tail has under 0.1 V to share with it
+XSTN STOP2 SENN2 STOP1 VDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; same as XSTP
+XTAIL TAIL CLKB STOP2 VDD sg13_lv_pmos w=2.4u l=0.3u as=0.816p ad=0.816p ps=5.48u pd=5.48u ; triode resistor, 86 uA at slow_cold for a 3.3 ns decision at the grid's gate level and 5.4 ns at 0.48 V, with the drawn ramps' wiring
 
 * input pair, own wells
-XINP OUTP GP TAIL BP sg13_lv_pmos w=12u l=0.2u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u ; gm/ID about 15 at 1.5 uA/um, Cgg 9 fF, from the typical table
-XINN OUTN GN TAIL BN sg13_lv_pmos w=12u l=0.2u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u ; same as XINP
+XINP OUTP GP TAIL BP sg13_lv_pmos w=16u l=0.2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; wide enough that at slow_cold a gate at 0.48 V, 0.6 V below VDD, still draws 60 uA; Cgg 12 fF
+XINN OUTN GN TAIL BN sg13_lv_pmos w=16u l=0.2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; same as XINP
 
 * output reset
 XRSP OUTP CLKB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; clears 80 fF in well under 1 ns
@@ -37,9 +37,11 @@ XCIP OUTP VSS cap_cmim w=6.5u l=6.5u
 XCIN OUTN VSS cap_cmim w=6.5u l=6.5u
 
 * kick compensation
-* Each gate sees about 2 fF to CLKB, the smallest MIM the kit allows. Its step cancels most of the
-* pair's own kick at the evaluation edge, which would otherwise land on the unequal plate impedances
-* of a conversion (VH floating on 0.45 pF, VDAC on 2.2 pF) as an offset the loop never sees.
-XKP GP CLKB cap_cmim w=1.15u l=1.15u
-XKN GN CLKB cap_cmim w=1.15u l=1.15u
+* Each gate sees about 5 fF to CLKB. Its step cancels part of the pair's common kick in evaluation,
+* which would otherwise land on the unequal plate impedances of a conversion (VH floating on 0.45 pF,
+* VDAC on 2.2 pF) as an offset the loop never sees. The 16 um pair and the wide plate switches carry
+* more of that kick onto VH than the first cut; 1.85 um balanced the +1 mV and -1 mV decisions at
+* fast_hot, where 1.55 um left the 191 LSB cases below their estimate one-sided (design notes).
+XKP GP CLKB cap_cmim w=1.85u l=1.85u
+XKN GN CLKB cap_cmim w=1.85u l=1.85u
 .ends

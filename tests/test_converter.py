@@ -92,3 +92,40 @@ def test_a_deck_without_reltol_is_not_run_again(tmp_path, monkeypatch):
     with pytest.raises(RuntimeError):
         converter.run_deck(folder)
     assert not (folder / "try1_deck.sp").exists()
+
+
+SMALL_NETLIST = """.subckt vr_divider VR VDD VSS
+R1 VDD VR 10k
+X1 VR VSS cap_cmim w=18u l=18u
+.ends
+.subckt level_shifter VH VDAC SEL_H G_RST VR G VDD VSS
+X7 PLATE G cap_cmim w=11.4u l=11.4u
+X8 G VSS cap_cmim w=5.4u
++ l=5.4u
+X9 VDD PLATE cap_cmim w=2u l=2u
+.ends
+"""
+
+
+def test_settled_start_sets_reset_level_and_plate_charge():
+    line = converter.settled_comparator(SMALL_NETLIST, 1.0, 0.25)
+    values = dict(item[2:].rstrip(")").split(")=") for item in line.split()[1:])
+    assert float(values["xcmp.vr"]) == pytest.approx(0.3)
+    assert float(values["xcmp.gn"]) == pytest.approx(0.3)
+    assert float(values["xcmp.xvr.x1.1"]) == pytest.approx(0.3)
+    # the coupling MIM's internal node sits beside the plate, the load MIM's beside the gate
+    assert float(values["xcmp.xshp.x7.1"]) == pytest.approx(0.25)
+    assert float(values["xcmp.xshn.x8.1"]) == pytest.approx(0.3)
+    # a MIM on neither VR nor G is left alone
+    assert "xcmp.xshp.x9.1" not in values
+
+
+def test_settled_start_needs_both_cells():
+    with pytest.raises(ValueError):
+        converter.settled_comparator(SMALL_NETLIST.split(".subckt level_shifter")[0], 1.0, 0.25)
+
+
+def test_settled_start_refuses_a_mim_from_an_unknown_net():
+    odd = SMALL_NETLIST.replace("X7 PLATE G", "X7 NODE5 G")
+    with pytest.raises(ValueError):
+        converter.settled_comparator(odd, 1.0, 0.25)

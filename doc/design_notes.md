@@ -134,7 +134,34 @@ The plan's budgets are 60 CPU-s per simulated us for the whole converter and 20 
 
 **VH moves after the first evaluation.** VH read before the second evaluation of a case sat 0.67 to 3.2 mV away from VH before the first, although no charge is lost. The preamp's tail floats in reset and decays towards the gates' level, so its resting voltage depends on how long the comparator was idle, and it couples into the gates through Cgs and 2.7 fF of wiring. In a conversion the MSB decision follows 36 ns of idle (m3 and m4) and the other bits 9 ns, so the MSB sees a slightly different offset. The decision bench now places VDAC against VH read before each evaluation, and prints the input it achieved. A tail held at a defined level in reset would remove the effect; it is not built.
 
-**Decision too slow at slow_cold with the drawn cells.** The extracted ramps carry 23 fF of wiring each against the 3 fF estimate, and TAIL 25 fF, so they reach the detectors 20 to 30 % later. At slow_cold the decision takes 8 ns or more (the first cut read 5.1 to 6.5 ns on the schematic). Shrinking the integration capacitors by the wiring would restore the speed but raise the preamp's noise, and the noise row is already missed, so a stronger tail with a matching capacitor is needed. Not fixed.
+**Decision too slow at slow_cold with the drawn cells.** The extracted ramps carry 23 fF of wiring each against the 3 fF estimate, and TAIL 25 fF, so they reach the detectors 20 to 30 % later. At slow_cold the decision took 8 ns or more. The schematic decision bench at slow_cold (make decision-schematic, 24 December) showed that the time depends mostly on the gates' level: 5.4 ns with the gates at 0.16 V, 6.1 to 6.9 ns at the grid levels (0.29 to 0.34 V), and no decision at all in the 191 LSB cases that put the gates at 0.46 V. There the pair's source must sit about 0.55 V above its gate, which leaves the triode tail and the two series stop devices under 0.1 V of the 1.08 V supply. A scratch deck of preamp and tdamp_pd with the drawn wiring added (23 fF on each ramp, 25 fF on TAIL, bodies at their settled 0.928 V) gave the decision time against the gates' level at slow_cold:
+
+| Tail, pair, stop devices | 0.15 V | 0.30 V | 0.48 V | fast_hot, 0.15 V, and its time difference at 1 mV |
+|---|---|---|---|---|
+| 0.6u/0.3u, 12u, 2u (first cut) | 6.92 ns | 8.09 ns | none | 2.64 ns, 15.5 ps |
+| 2.4u, 24u, 2u | 3.90 | 4.51 | 7.06 | |
+| 2.4u, 24u, 4u | 3.10 | 3.58 | 5.63 | 1.22 ns, 4.8 ps |
+| 2.4u, 12u, 4u | 3.05 | 3.62 | 6.12 | 1.18 ns, 3.8 ps |
+| 3.6u, 12u, 6u | 2.43 | 2.87 | 4.88 | 0.95 ns, 2.4 ps |
+| 2.4u, 16u, 6u (now) | 2.80 | 3.27 | 5.37 | 1.11 ns, 3.7 ps |
+
+A wider pair alone, a larger integration capacitor or bodies 0.23 V lower did not rescue the 0.48 V case. The stop devices' drop matters as much as the tail's. The chosen sizes keep 1.6 ns of margin at the worst gate level; the price is a fast ramp at fast_hot, with 3.7 ps of time difference at 1 mV for the arbiter, and a preamp noise of 0.209 mV at fast_hot against about 0.19 mV before (noise bench, fast_hot, extracted preamp).
+
+**Plate switches dead near mid-supply at slow_cold.** With the faster preamp the decision bench at slow_cold still missed 8 of 72 decisions, every one at VH between 0.37 and 0.63 VDD and in the +1 mV evaluation. The plates were not at their sources: 6 mV below VH and 17 mV below VDAC before the first evaluation, kicked 20 to 58 mV by each evaluation, and the minus gate 8 mV below the plus one. At slow_cold a 0.5u/1u transmission gate at mid-supply has both devices at VGS = 0.54 V with their bodies 0.54 V back: about 300 kOhm (DC operating points: 721 kOhm for the NMOS and 533 kOhm for the PMOS at 0.54 V, about 4 kOhm near either rail). With the plates' 60 fF that is a time constant near 20 ns, as long as the phases that must settle them. A scratch copy of case 14 with the schematic shifter at 1, 4 and 8 times the switch width left the plus plate 5.8, 1.4 and 0.12 mV from VH at the first evaluation; over the eight failing cases, with 1, 4, 6 and 8 times the width, the +1 mV evaluation failed 8, 3, 2 and 1 times. The switches are now 4u NMOS and 8u PMOS. The cost is leakage onto VH in hold at fast_hot, 0.5 nA for the old gate with 0.5 V across it, so about eight times that now, and eight times the m3 injection (see hold_droop).
+
+**Kick compensation for the faster preamp and the wide plate switches (review F2).** The 16 um pair kicks its gates harder, and in evaluation the gates also rise by about 45 mV with the ramps (the pair's gate-drain and gate-source charge), which at fast_hot reaches its peak within the 0.5 ns decision. With the wide plate switches that common kick goes through the plates into VH (0.45 pF, which rose by 14 mV during one evaluation at fast_hot) and VDAC (2.2 pF, 3 mV), so it becomes a differential input only in a conversion. The conversion offset against the loop's, from offset_loop with 32 updates at levels 0, 3 and 7 (extracted comparator, first plate switches) and from the decision cases:
+
+| XKP and XKN side | Switches | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| 1.15 um | first | +0.29 to +1.11 mV (offset_loop) | +0.77 to +1.83 mV (offset_loop) | |
+| 1.40 um | first | -0.35 to -0.16 mV (offset_loop) | +0.58 to +1.33 mV (offset_loop) | |
+| 1.45 um | first | no missed decision | 8 missed, all +1 mV at mid-supply (plates) | no missed decision |
+| 1.55 um | first | -1.16 to -0.87 mV (offset_loop) | -0.28 to +1.08 mV (offset_loop) | 2 of 8 chosen cases missed |
+| 1.55 um | 8 times | no missed decision | no missed decision, +1 mV cases 0.6 ns slower | 18 missed, all +1 mV, mostly gates below VR |
+| 1.70 um | 8 times | | | 3 of 8 chosen cases missed |
+| 1.85 um | 8 times | | | none of 8 chosen cases missed, both signs equally fast |
+
+Each "offset after the last update" carries the loop's TRIM 1 dither, about plus or minus 0.4 mV. The compensation is a fixed charge per edge, while the kick follows the ramp and the gates' level, so one capacitor balances the corners only roughly; a plate path that isolates the plates for the nanosecond of a decision but settles them within a bit cycle (a series resistor of about 10 kOhm beside the switches) would remove the mechanism, and is not built.
 
 **Held VH read during an evaluation.** offset_loop first read VH for the pedestal at the search's read-back time, which falls in an evaluation, where each gate kick moves the floating VH by about 4 mV. Its offsets then came out 4.1 to 4.5 mV at every level, against 0.4 mV from the comparator deck that measures both configurations. VH is now read in the reset phase before the last trial. The same run's waves then give -0.21 to +0.28 mV after the last update at typical.
 

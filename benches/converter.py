@@ -1,7 +1,9 @@
 """Whole-converter decks: forsac_analog on transistors with forsac_ctrl under d_cosim."""
+import fcntl
 import os
 import re
 import subprocess
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -182,6 +184,31 @@ def retry_deck(text, attempt):
     return text
 
 
+SLOT_FOLDER = ROOT / "build" / "ngspice-slots"
+
+
+def core_slot(count=None, folder=None):
+    """Hold one of COUNT slots, one a core, for as long as an ngspice run lasts; close the file to free it.
+
+    signoff runs the corners and mismatch samples of a bench side by side, and each command bench runs
+    its decks side by side, so without a common limit 64 runs shared 8 cores and each ran about 30 %
+    slower for the shared caches. Every run of every bench started from this project takes a slot, an
+    exclusive lock on one file of a common folder, and waits while all are taken.
+    """
+    count = count or os.cpu_count() or 1
+    folder = Path(folder or SLOT_FOLDER)
+    folder.mkdir(parents=True, exist_ok=True)
+    while True:
+        for number in range(count):
+            handle = open(folder / f"slot{number}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                return handle
+            except BlockingIOError:
+                handle.close()
+        time.sleep(0.2)
+
+
 def run_deck(folder):
     """Run deck.sp in its folder and fail on any ngspice error.
 
@@ -193,10 +220,14 @@ def run_deck(folder):
     original = (folder / "deck.sp").read_text()
     spent = 0.0
     for attempt in (1, 2, 3):
-        with open(folder / "deck.log", "w") as log:
-            child = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
-                                     stderr=subprocess.STDOUT)
-            _, status, usage = os.wait4(child.pid, 0)
+        slot = core_slot()
+        try:
+            with open(folder / "deck.log", "w") as log:
+                child = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                                         stderr=subprocess.STDOUT)
+                _, status, usage = os.wait4(child.pid, 0)
+        finally:
+            slot.close()
         # ngspice's own processor time over every try, for the sign-off's profile
         spent += usage.ru_utime + usage.ru_stime
         (folder / "cpu.txt").write_text(f"cpu_s {spent:.2f}\n")

@@ -129,3 +129,33 @@ def test_settled_start_refuses_a_mim_from_an_unknown_net():
     odd = SMALL_NETLIST.replace("X7 PLATE G", "X7 NODE5 G")
     with pytest.raises(ValueError):
         converter.settled_comparator(odd, 1.0, 0.25)
+
+
+def test_a_slot_is_taken_once_and_freed_on_close(tmp_path):
+    first = converter.core_slot(2, tmp_path)
+    second = converter.core_slot(2, tmp_path)
+    assert first.name != second.name
+    first.close()
+    third = converter.core_slot(2, tmp_path)
+    assert third.name == first.name
+    second.close()
+    third.close()
+
+
+def test_a_run_waits_while_every_slot_is_taken(tmp_path):
+    import threading
+    held = converter.core_slot(1, tmp_path)
+    order = []
+
+    def later():
+        slot = converter.core_slot(1, tmp_path)
+        order.append("second run")
+        slot.close()
+
+    thread = threading.Thread(target=later)
+    thread.start()
+    thread.join(0.6)
+    order.append("first run ends")
+    held.close()
+    thread.join()
+    assert order == ["first run ends", "second run"]

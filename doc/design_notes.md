@@ -122,6 +122,8 @@ The ranges are over the lowest, middle and highest grid levels. 1.15 um is also 
 
 The plan's budgets are 60 CPU-s per simulated us for the whole converter and 20 for the comparator benches; both are missed by 3 to 7 times, and the 45-minute sign-off by a factor of two. Alone on one core, the same offset-loop deck runs at about 95 CPU-s per us (400 ns in 38 s), so about 30 % of the figures above is the cost of eight runs sharing the machine's caches and memory. Gains tried so far: the 0.5 ns step cap, trtol back to 7, decision cases as separate decks, reltol 2e-4 in offset_loop (18 %); the trapezoidal method is 24 % faster on the offset-loop deck but is kept as the last retry only, and KLU saved 3 %. The offset-loop bench is the lever: 13 instances of eight 1.65 us levels, of which 1.15 us is the loop settling from its precharge.
 
+**Runs share the cores by count.** In the sign-off rehearsal of 24 December from commit c509ca7, offset_loop's eight mismatch samples ran side by side with eight levels each, 64 ngspice runs on 8 cores for about 40 minutes, each at about an eighth of a core. The profile above puts the cost of such sharing near 30 % (95 against 133 CPU-s per simulated us for the same deck). Every run that the project's runner starts now first takes one of eight slots, an exclusive lock on a file under build/ngspice-slots, and waits while all are held, so at most eight of the project's runs share the machine across both configurations. The plain-deck benches, which signoff runs itself, take no slot. The gain has not been timed by a whole sign-off yet.
+
 **Simulation speed.** The time step was capped by the 0.1 ns print step. A 0.5 ns cap moved no decision time by more than 10 ps and saved 20 to 30 % on the whole converter (169 to 136 CPU-s for 1.15 us of one grid level at typical). KLU made no difference here, and reltol 1e-3, 2.8 times faster, moved the scored code from 715 to 706, so it is not used.
 
 **Hold droop at fast_hot (open).** The switch's gate sits at VSS in hold, so the switch is at VGS = 0 against the lower of VIN and VH. sg13_lv NMOS at ff and 85 C leaks 1.2 to 1.9 nA/um there (0.16 nA/um at 15 mV), and a longer device leaks more. The switch is now 2 um instead of 3 (Ron 843 Ohm at slow_cold), which nearly halves the droop (hold_droop.sp at fast_hot: 2.84 mV with a full-scale input step in mid-hold, 0.36 mV with the input held, against 0.12 mV) and cuts the pedestal spread from 1.35 to 0.48 mV. A T-switch whose VH-side gate is kicked below VH met the droop at every corner (0.11 mV at fast_hot) but left a 47 mV pedestal with 8 mV of spread, because its VH-side device switched off about 0.5 ns after the input side and kept both channel charges. A version with its own late gate for the input side cut that to 15 mV and 2.4 mV of spread but lost the droop again (0.31 mV at fast_hot). The pass device parks the VH-side gate near VH + |Vtp|, which is too high at slow_cold for a capacitive kick from a 0-to-VDD node. A lower parking level, a middle node held within 0.3 V of VH through the input side's turn-off, and a series Ron under 1 kOhm at slow_cold are all needed together.
@@ -162,6 +164,10 @@ A wider pair alone, a larger integration capacitor or bodies 0.23 V lower did no
 | 1.85 um | 8 times | | | none of 8 chosen cases missed, both signs equally fast |
 
 Each "offset after the last update" carries the loop's TRIM 1 dither, about plus or minus 0.4 mV. The compensation is a fixed charge per edge, while the kick follows the ramp and the gates' level, so one capacitor balances the corners only roughly; a plate path that isolates the plates for the nanosecond of a decision but settles them within a bit cycle (a series resistor of about 10 kOhm beside the switches) would remove the mechanism, and is not built.
+
+**The wide plate switches carry the evaluation kick onto VH.** In evaluation both gates rise by 45 to 55 mV and stay up until the reset (the ramps' 1 V through the pair's gate-drain charge, and the tail). With the 8x plate switches that charge reaches VH: at fast_hot, level 0, VH rose by 23 mV in each loop update while the sampler tracked through 10 kOhm, and fell 12 mV below its source at the reset (make loop-2000 waves). The offset-loop bench freezes the sampler half a clock period after its last update, so at fast_hot the held VH sat 28 mV below the source and the search ran out of range; in the converter m3 gives VH 26.8 ns without evaluations, about five time constants, before the sampling instant. A series rhigh of about 10 kOhm beside the switches (scratch decks at fast_hot, schematic shifter) moved the balance of the kick compensation again (two of eight chosen cases missed their +1 mV decision with 1.85 um), so it would need the capacitor tuned with it; it is not built. The offset-loop bench should sample VH as the converter does, after an m3 without evaluations.
+
+**Comparator noise (open).** The estimate from .noise is 0.295 mV at typical, 0.259 at slow_cold and 0.347 at fast_hot with the faster preamp (noise bench, extracted preamp and shifter, 24 December), against 0.301, 0.264 and 0.343 before. The gates' reset noise is 0.222 to 0.277 mV of it, the sampled kT/C of each gate node, sqrt(2 kT (Cs + Cx)) / Cs input-referred: with Cs = 200 fF and Cx near 60 fF that is 0.27 mV at 85 C. Meeting 0.3 mV at fast_hot with the preamp's 0.21 mV needs the reset share under 0.21 mV, which takes Cs near 300 fF; every femtofarad of Cs also loads VH and the DAC top plate (hold_settling, the DAC gain error). The preamp share rose from about 0.19 to 0.21 mV at fast_hot with the faster tail, which lowers the pair's gm/ID. Not yet changed; the sizing of Cs against hold_settling is the next attempt.
 
 **Held VH read during an evaluation.** offset_loop first read VH for the pedestal at the search's read-back time, which falls in an evaluation, where each gate kick moves the floating VH by about 4 mV. Its offsets then came out 4.1 to 4.5 mV at every level, against 0.4 mV from the comparator deck that measures both configurations. VH is now read in the reset phase before the last trial. The same run's waves then give -0.21 to +0.28 mV after the last update at typical.
 

@@ -1,6 +1,6 @@
 # Long runs
 
-These runs are too long for CI. Each is a make target, and its last result is kept here, failures too. All are schematic simulations of the first cut with TRIM held at 1.
+These runs are too long for CI. Each is a make target, and its last result is kept here, failures too. All are schematic simulations with TRIM held at 1; each names the design it ran.
 
 ## Octant edges (`make octant-edges`)
 
@@ -32,6 +32,15 @@ Run of 23 December, schematic at fast_hot: the lowest minus gate was -0.135 V, a
 
 ## 2000 loop updates (`make loop-2000`)
 
-The target runs the offset-loop bench for 2000 updates at the lowest and highest grid levels at typical and prints the lowest body voltage, the sum of the bodies and the residual. It was started and then stopped unfinished. At the present simulation speed one level takes about 95 CPU minutes, and the session's cores were taken by the CI run. No result is recorded yet.
+The target runs the offset-loop bench for 2000 updates at the lowest and highest grid levels, at typical and at fast_hot, and prints the lowest body voltage, the sum of the bodies and the residual (review R4). The last 16 updates are scored as in the sign-off.
 
-During the pump's design, the charge pump alone was run for 2000 alternating updates at typical and TRIM 7 from BP = VDD - 0.3 V and BN = VDD, with a scratch deck that is not kept in the project. The bodies settled at 1.0224 V and 1.0291 V, the higher one 171 mV below VDD. Their sum was 2.1000 V at the start and held at 2.0514 V from about update 200. That was the pump with its first precharge device, which does not change the updates.
+Run of 24 December, schematic cells, TRIM 1, with the comparator of commit c509ca7 (16 um pair, wide tail, 8x plate switches, 1.85 um kick capacitors). Each deck took 3840 to 4480 CPU-s for 36.2 us of simulated time.
+
+| Corner, level | Updates run | Bodies' sum after 0, 200, 500, 1000, last | Lowest body | Offset after the last update, worst of the last 16 |
+|---|---|---|---|---|
+| typical, 0 | 2000 | 2.0640, 2.0158, 2.0006, 1.9984, 1.9981 V | 0.9979 V | +0.81 mV, 0.82 mV |
+| typical, 7 | 1625 (stopped, see below) | 2.0641, 2.0157, 2.0006, 1.9983, 1.9981 V (update 1600) | 0.9979 V | no search reached |
+| fast_hot, 0 | 2000 | 2.2725, 2.1854, 2.1588, 2.1552, 2.1561 V | 1.0765 V | no value: the search ran out of its 20 mV range |
+| fast_hot, 7 | 2000 | 2.2727, 2.1858, 2.1593, 2.1558, 2.1568 V | 1.0762 V | no value: the body sensitivity came out negative (-1.59) |
+
+The bodies' sum falls for about 500 updates and then holds within 1 mV to the end, 0.20 V (typical) and 0.24 V (fast_hot) below twice VDD, so the common mode does not drift over 2000 updates and neither body approaches its lower limit. The typical level-7 deck stopped at 29.1 us with "timestep too small" (at an evaluation where the loop sits at balance) and was stopped by hand in its retry at half the reltol, so its figures are from the stopped try's waves. The fast_hot level-0 deck stopped the same way twice and ran through with the trapezoidal method. At fast_hot the searches fail because each evaluation now kicks VH by about +23 mV through the wide plate switches while the sampler still tracks, and the bench samples VH half a clock period after the last update, where the converter has the 26.8 ns of m3 without evaluations; the held VH then sits about 28 mV below the source, outside the search's range. The figures were read from the waves with the bench's own functions. R4 is open at fast_hot until the bench samples VH as the converter does.

@@ -16,12 +16,15 @@ PERIOD = converter.MASTER_PERIOD_NS
 GATE_NODE_FF = 257.0    # Cs + Cx of one shifter, from level_shifter
 ESTIMATE = 960
 TRIAL = 512
+FIRST_EVALUATION_NS = 41.0
 
 
 def deck(vdd, header, netlist, folder):
     ve = ESTIMATE / 1024 * vdd
     vt = TRIAL / 1024 * vdd
     # the minus plate joins VDAC at 40 ns, VDAC takes the trial at 45 ns for 45 ns
+    # Both gate readings fall in the comparator's reset phase: an evaluation lifts both gates by
+    # about 30 mV until the next reset, which the first version read as lost charge.
     start, end = 45.0, 90.0
     lines = [
         "* gate hold at E = 960", f".include {header}", f".include {netlist}",
@@ -34,7 +37,7 @@ def deck(vdd, header, netlist, folder):
         f"VSELP selp_s 0 PWL(0 0 31n 0 31.15n {vdd})",
         f"VSELN seln_s 0 PWL(0 0 31n 0 31.15n {vdd} 40n {vdd} 40.15n 0)",
         f"VPRE pre_s 0 PWL(0 {vdd} 25n {vdd} 25.15n 0)",
-        f"VCLK clk_s 0 PULSE(0 {vdd} 41n 100p 100p {PERIOD / 2 - 0.1:.4f}n {2 * PERIOD:.4f}n)",
+        f"VCLK clk_s 0 PULSE(0 {vdd} {FIRST_EVALUATION_NS}n 100p 100p {PERIOD / 2 - 0.1:.4f}n {2 * PERIOD:.4f}n)",
     ]
     for name in ("grst", "selp", "seln", "pre", "clk"):
         lines.append(f"XB{name} {name}_s {name} vdd 0 logic_buffer")
@@ -44,7 +47,7 @@ def deck(vdd, header, netlist, folder):
         "XBD dec dec_out vdd 0 logic_buffer",
         ".option method=gear reltol=1e-4",
         ".control", "set noaskquit", "save v(xcmp.gn)", "tran 20p 110n uic",
-        f"meas tran g_before find v(xcmp.gn) at={start - 1}n",
+        f"meas tran g_before find v(xcmp.gn) at={FIRST_EVALUATION_NS - 0.1}n",
         f"meas tran g_after find v(xcmp.gn) at={end + 15}n",
         f"meas tran g_low min v(xcmp.gn) from={start}n to={end}n",
         f"echo \"g_before $&g_before\" > {folder / 'measures.txt'}",

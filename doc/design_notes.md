@@ -169,6 +169,8 @@ Each "offset after the last update" carries the loop's TRIM 1 dither, about plus
 
 **Comparator noise (open).** The estimate from .noise is 0.295 mV at typical, 0.259 at slow_cold and 0.347 at fast_hot with the faster preamp (noise bench, extracted preamp and shifter, 24 December), against 0.301, 0.264 and 0.343 before. The gates' reset noise is 0.222 to 0.277 mV of it, the sampled kT/C of each gate node, sqrt(2 kT (Cs + Cx)) / Cs input-referred: with Cs = 200 fF and Cx near 60 fF that is 0.27 mV at 85 C. Meeting 0.3 mV at fast_hot with the preamp's 0.21 mV needs the reset share under 0.21 mV, which takes Cs near 300 fF; every femtofarad of Cs also loads VH and the DAC top plate (hold_settling, the DAC gain error). The preamp share rose from about 0.19 to 0.21 mV at fast_hot with the faster tail, which lowers the pair's gm/ID. Not yet changed; the sizing of Cs against hold_settling is the next attempt.
 
+**Gate hold read during an evaluation.** make gate-hold read the minus gate before the trial at 44 ns, inside the first evaluation, and after it in the reset phase. An evaluation lifts both gates by about 30 mV until the next reset, so the bench reported -7.6 fC at fast_hot where the gate changes by -0.59 fC (-2.3 mV). Both readings now fall in the reset phase, the first just before the first evaluation.
+
 **Held VH read during an evaluation.** offset_loop first read VH for the pedestal at the search's read-back time, which falls in an evaluation, where each gate kick moves the floating VH by about 4 mV. Its offsets then came out 4.1 to 4.5 mV at every level, against 0.4 mV from the comparator deck that measures both configurations. VH is now read in the reset phase before the last trial. The same run's waves then give -0.21 to +0.28 mV after the last update at typical.
 
 **The converter's slow_cold rows fall with the drawn comparator.** With the extracted cells in every bench, the sign-off rehearsal of 24 December missed grid_linearity (4.75 LSB), step_recovery (15 LSB), loop_startup (18 mV) and loop_stability (no value) at slow_cold, all of which the first cut's schematic met or nearly met. The decision bench misses 41 of 72 decisions there, the grid's upper levels read 1023 in their first conversion, and offset_loop leaves the bodies at their post-reset level with offsets of +7 to +24 mV, so its search runs out of its 20 mV range. The common cause is taken to be the decision time; it is not fixed (see "Decision too slow at slow_cold" above). hold_settling at slow_cold, 0.661 mV, was first run in the same rehearsal and is not explained yet.

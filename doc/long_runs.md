@@ -30,6 +30,8 @@ E = 960 is stored on the gates, and VDAC is held at the MSB trial for 45 ns at f
 
 Run of 23 December, schematic at fast_hot: the lowest minus gate was -0.135 V, and the gate lost 3.9 fC (-15.3 mV on its 257 fF) over the 45 ns. That fails R1. The gate goes lower than the plan's -0.05 V because alpha came out near 0.80 rather than 0.77. Below VSS, the NMOS gate reset conducts with its gate at 0 V, the same leak that spoils hold_settling.
 
+Run of 24 December, schematic at fast_hot, comparator of commit c509ca7 with the gate reset that takes its gate from G: the lowest minus gate is -0.075 V, and the gate changes by -2.3 mV (-0.59 fC on 257 fF) from just before the first evaluation to the reset phase after the trial. The first version of the bench read the gate before the trial inside an evaluation, where both gates sit about 30 mV high until the next reset, and so reported -7.6 fC for the same waves; both readings now fall in the comparator's reset phase. The 23 December figure was read the same way and overstates the loss by an unknown part. The gate still goes 25 mV below the plan's -0.05 V, so R1's margin at E = 960 is thin, but the reset no longer conducts there.
+
 ## 2000 loop updates (`make loop-2000`)
 
 The target runs the offset-loop bench for 2000 updates at the lowest and highest grid levels, at typical and at fast_hot, and prints the lowest body voltage, the sum of the bodies and the residual (review R4). The last 16 updates are scored as in the sign-off.

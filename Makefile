@@ -2,7 +2,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/forsac.toml
 
-.PHONY: all rtl cells layout tables test grid signoff octant-edges loop-2000 gate-hold decision-schematic clean
+.PHONY: all rtl cells layout tables test grid signoff octant-edges loop-2000 gate-hold decision-schematic crossings clean
 
 all: build/python-packages rtl cells layout
 
@@ -63,3 +63,11 @@ gate-hold: all
 # the decision bench on the schematic comparator cells, beside the sign-off's extracted figures
 decision-schematic: all
 	for corner in typical slow_cold fast_hot; do python3 benches/schematic.py decision --corner $$corner || exit 1; done
+
+# each block's shortest bench at the four corner crossings, extracted comparator cells
+crossings: all
+	python3 benches/crossings.py
+
+# the comparator's offset against its common gate level, ten mismatch samples at typical, schematic cells
+offset-gate: all
+	python3 benches/offset_gate.py --corner typical --samples 10

@@ -78,6 +78,17 @@ def integrated_noise_rms(freqs, density, window_s):
     return math.sqrt(total)
 
 
+def preamp_noise_input_mv(pair_rms_v, alpha):
+    """The preamp's noise, given at the pair's gates, referred to the comparator's input VH - VDAC.
+
+    The plates reach the gates through the shifters' gain alpha, so the gates' noise counts 1 / alpha
+    times at the plates.
+    """
+    if not 0 < alpha <= 1:
+        raise ValueError(f"shifter gain {alpha} is outside 0 to 1")
+    return pair_rms_v / alpha * 1e3
+
+
 def reset_noise_input_mv(gate_rms_v, alpha):
     """Input-referred noise of both gates' frozen reset charge, uncorrelated."""
     if not 0 < alpha <= 1:

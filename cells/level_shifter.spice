@@ -36,10 +36,12 @@ XMPH PLATE ONHB VH VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=
 XMND PLATE ENDAC VDAC VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; same as XMNH
 XMPD PLATE ONDACB VDAC VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; same as XMPH
 
-* coupling and gate load: alpha = 200 / (200 + 60) = 0.77 as drawn here; with the 16 um pair, its kick
+* coupling and gate load: alpha = 400 / (400 + 150) = 0.73 as drawn here; with the 16 um pair, its kick
 * capacitor and the drawn wiring the decision bench fits about 0.69
-XCS PLATE G cap_cmim w=11.4u l=11.4u
-XCX G VSS cap_cmim w=5.4u l=5.4u
+* The kT/C frozen on G at the reset release is sqrt(2 kT (Cs + Cx)) / Cs input-referred, so Cs is
+* 400 fF to keep it near 0.2 mV at fast_hot. Cx grows with it to hold alpha, and so the gate swing.
+XCS PLATE G cap_cmim w=16.28u l=16.28u ; 400 fF
+XCX G VSS cap_cmim w=9.49u l=9.49u ; 137 fF
 
 * gate reset to VR
 * A full-scale input step can push G to -0.5 V or to 1.25 V while the reset is off. An NMOS with its

@@ -19,7 +19,7 @@ XENABLEN bottom_enable sample_slow VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p 
 XSWITCH VIN gate VH VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; Ron 843 Ohm at slow_cold, kept narrow because its hold leakage scales with width
 
 * hold capacitor
-XHOLD VH VSS cap_cmim w=17.27u l=17.27u ; 450 fF, plus about 4 fF of switch and wiring makes 454 fF
+XHOLD VH VSS cap_cmim w=16.0u l=16.0u ; 387 fF: with 4 fF of switch and wiring and the plus shifter's series load, about 0.5 pF
 XWIREVH VH VSS cparasitic c=3f
 
 * bootstrap capacitor

@@ -702,7 +702,7 @@ def level_shifter():
     switches end the bottom row, and G rises on Metal3 in a gap beyond the top row's end, beside the
     PLATE riser. Y drops straight from XMYU, placed above XMYT's Y strip, to the lowest track, with
     an empty track above it."""
-    devices, _, ports = read_subcircuit("level_shifter")
+    devices, capacitors, ports = read_subcircuit("level_shifter")
     on_g = {name for name, mos in devices.items() if "G" in (mos.drain, mos.source, mos.gate)}
     if on_g != {"XMYT", "XMRG"} or "G" in (devices["XMYT"].gate, devices["XMRG"].gate):
         sys.exit(f"level_shifter: {', '.join(sorted(on_g))} on G, the drawing expects XMYT and XMRG by a diffusion")
@@ -762,7 +762,8 @@ def level_shifter():
     d.label("metal3", "G", g_x, lane_y["G"] - 1.0)
     riser_x["G"] = g_x
 
-    caps = [(5.4, 0.6, "G", "VSS", False), (11.4, 0.6 + 5.4 + 0.6 + 2.1 + 0.6, "PLATE", "G", False)]
+    load, coupling = capacitors["XCX"][2], capacitors["XCS"][2]
+    caps = [(load, 0.6, "G", "VSS", False), (coupling, 0.6 + load + 0.6 + 2.1 + 0.6, "PLATE", "G", False)]
     ends = capacitor_row(d, caps, lane_y["PLATE"] + 3.0, lane_y)
     draw_lanes(d, lane_y, ends, riser_x)
     return d.write()

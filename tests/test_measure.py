@@ -236,3 +236,13 @@ def test_straddle_needs_the_two_octants_in_their_order():
     assert not measure.straddles(128, 132, 124)
     assert not measure.straddles(128, 116, 124)
     assert not measure.straddles(256, 124, 132)
+
+
+def test_preamp_noise_is_referred_through_the_shifter_gain():
+    assert measure.preamp_noise_input_mv(0.2e-3, 0.8) == pytest.approx(0.25)
+    # a gain of 0.5 doubles the noise at the input, it does not halve it
+    assert measure.preamp_noise_input_mv(0.2e-3, 0.5) == pytest.approx(0.4)
+    with pytest.raises(ValueError):
+        measure.preamp_noise_input_mv(0.2e-3, 0.0)
+    with pytest.raises(ValueError):
+        measure.preamp_noise_input_mv(0.2e-3, 1.2)

@@ -10,7 +10,7 @@ This is the second cut. Every block is on transistors. The comparator's leaf cel
 
 ```
             10 kOhm         sampler
-  VIN ----/\/\/---+---[bootstrapped NMOS]---+--- VH (449 fF + plus shifter's series load)
+  VIN ----/\/\/---+---[bootstrapped NMOS]---+--- VH (387 fF + plus shifter's series load)
                                             |
                                    [level shifter +]--GP--+
                                             |             |  [preamp]--[tdamp_pd]--DEC--> logic

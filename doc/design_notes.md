@@ -167,9 +167,15 @@ Each "offset after the last update" carries the loop's TRIM 1 dither, about plus
 
 **The wide plate switches carry the evaluation kick onto VH.** In evaluation both gates rise by 45 to 55 mV and stay up until the reset (the ramps' 1 V through the pair's gate-drain charge, and the tail). With the 8x plate switches that charge reaches VH: at fast_hot, level 0, VH rose by 23 mV in each loop update while the sampler tracked through 10 kOhm, and fell 12 mV below its source at the reset (make loop-2000 waves). The offset-loop bench freezes the sampler half a clock period after its last update, so at fast_hot the held VH sat 28 mV below the source and the search ran out of range; in the converter m3 gives VH 26.8 ns without evaluations, about five time constants, before the sampling instant. A series rhigh of about 10 kOhm beside the switches (scratch decks at fast_hot, schematic shifter) moved the balance of the kick compensation again (two of eight chosen cases missed their +1 mV decision with 1.85 um), so it would need the capacitor tuned with it; it is not built. The offset-loop bench should sample VH as the converter does, after an m3 without evaluations.
 
-**Comparator noise (open).** The estimate from .noise is 0.295 mV at typical, 0.259 at slow_cold and 0.347 at fast_hot with the faster preamp (noise bench, extracted preamp and shifter, 24 December), against 0.301, 0.264 and 0.343 before. The gates' reset noise is 0.222 to 0.277 mV of it, the sampled kT/C of each gate node, sqrt(2 kT (Cs + Cx)) / Cs input-referred: with Cs = 200 fF and Cx near 60 fF that is 0.27 mV at 85 C. Meeting 0.3 mV at fast_hot with the preamp's 0.21 mV needs the reset share under 0.21 mV, which takes Cs near 300 fF; every femtofarad of Cs also loads VH and the DAC top plate (hold_settling, the DAC gain error). The preamp share rose from about 0.19 to 0.21 mV at fast_hot with the faster tail, which lowers the pair's gm/ID. Not yet changed; the sizing of Cs against hold_settling is the next attempt.
+**Comparator noise (open).** The estimate from .noise was 0.295 mV at typical, 0.259 at slow_cold and 0.347 at fast_hot with the faster preamp (noise bench, extracted preamp and shifter, 24 December). The gates' reset noise was 0.222 to 0.277 mV of it, the sampled kT/C of each gate node, sqrt(2 kT (Cs + Cx)) / Cs input-referred: with Cs = 200 fF and Cx near 60 fF that is 0.27 mV at 85 C.
+
+**Noise bench kinder than the converter.** The noise bench gave the preamp's share at the pair's gates, but the reset share at the comparator's input VH - VDAC, and added the two. The plates reach the gates through the shifters' gain alpha (0.70 to 0.72), so the preamp's noise counts 1 / alpha times at the input. The post-processing now divides it by the gain that the same deck measures, and prints the share at the pair beside it. With the earlier shifter that would have made about 0.39 mV at fast_hot (from that run's two shares) instead of 0.347.
+
+**Comparator noise, attempt 1: larger shifter capacitors.** Cs is now 400 fF and Cx 137 fF (alpha 0.70 to 0.72 measured), which takes the reset share to 0.156, 0.173 and 0.199 mV at slow_cold, typical and fast_hot; the hold capacitor falls from 450 to 387 fF because the plus shifter's series load grows from about 46 to 100 fF, so VH keeps 0.5 pF. With the corrected bench the estimate is 0.247, 0.295 and 0.352 mV (signoff sim noise, extracted preamp and shifter, 24 December), so fast_hot still misses 0.3 mV: the preamp's share there is 0.208 mV at the pair, 0.290 mV at the input, from an integration window of only 1.03 ns against 2.38 ns at slow_cold. Meeting the row needs the preamp share at the pair under about 0.16 mV at fast_hot, that is a longer integration there (about 1.7 times) without slowing slow_cold's 5.9 ns decision, for example a tail current that falls at the fast corner. Not built. The same change moved the decision bench at slow_cold (extracted) to 5.89 ns with no missed decision, gate error 3.86 mV, but input error 1.20 mV against 0.63: the larger Cs couples more of each evaluation's gate kick onto the plates and so onto VH. hold_settling at slow_cold on the schematic sampler reads 0.466 mV (signoff sim sampler, 24 December).
 
 **Gate hold read during an evaluation.** make gate-hold read the minus gate before the trial at 44 ns, inside the first evaluation, and after it in the reset phase. An evaluation lifts both gates by about 30 mV until the next reset, so the bench reported -7.6 fC at fast_hot where the gate changes by -0.59 fC (-2.3 mV). Both readings now fall in the reset phase, the first just before the first evaluation.
+
+**Decision input from a third pass (attempt on decision_input, not kept).** The decision bench places VDAC 1 mV either side of VH read in a first pass, but the first evaluation may take either sign and kicks VH differently before the second. A version with a second pass that read both held levels with the right inputs, and a third that was scored, ran at fast_hot on the schematic cells (benches/schematic.py decision, 24 December, level shifter with Cs = 400 fF): input_error_mv 0.503 against 0.50 with two passes, for 50 % more bench time. The error does not come from the pass that reads VH, and its cause is not isolated. The third pass was removed.
 
 **Held VH read during an evaluation.** offset_loop first read VH for the pedestal at the search's read-back time, which falls in an evaluation, where each gate kick moves the floating VH by about 4 mV. Its offsets then came out 4.1 to 4.5 mV at every level, against 0.4 mV from the comparator deck that measures both configurations. VH is now read in the reset phase before the last trial. The same run's waves then give -0.21 to +0.28 mV after the last update at typical.
 
@@ -216,3 +222,5 @@ Each "offset after the last update" carries the loop's TRIM 1 dither, about plus
 **Gate node coupled to the release timing.** The first level-shifter drawing coupled G to TIED (1.71 fF) and TIE (1.27 fF), which switch right after each gate-reset release, and the stored gate level moved by 9 to 13 mV against 4 to 7 mV in the schematic (one shifter, G_RST falling in 100 ps). G now rises on Metal3 beside the PLATE riser with no channel track, and every coupling from G to a switching net is under 0.02 fF (G to Y 0.39 fF). The release shift is then -2.9 mV at typical, +0.03 mV at slow_cold and -5.4 mV at fast_hot. Shields on both sides of G cut the coupling too but added capacitance to Y, which dumps onto G at the tie, so distance was used instead.
 
 **A swapped pair finger is not an LVS error.** The pair's fingers are grouped by body net with a well each, so a finger swapped to the other side moves into the other well with correct connections. The planted layout fault therefore ties a dummy's drain to the pair's output, which LVS catches.
+
+**Offset against the gate level (review F8).** make offset-gate of 24 December (schematic cells, typical, ten mismatch draws, bodies fixed at 1.00 V) gives the pair's offset over VR plus or minus 0.15 V with a slope of mean -0.37, sigma 0.35 and worst -0.97 mV per 100 mV of common gate level (long runs, "Offset against the gate level"). The model will use -0.37 plus or minus 0.35 mV per 100 mV, drawn per mismatch sample, and the worst draw, -0.97 mV per 100 mV, as the case it scores. At the worst draw that is about 1.2 LSB over the gate swing of one octant. The pair keeps its 16 um size until the model shows whether the SNDR row holds.

@@ -46,3 +46,24 @@ Run of 24 December, schematic cells, TRIM 1, with the comparator of commit c509c
 | fast_hot, 7 | 2000 | 2.2727, 2.1858, 2.1593, 2.1558, 2.1568 V | 1.0762 V | no value: the body sensitivity came out negative (-1.59) |
 
 The bodies' sum falls for about 500 updates and then holds within 1 mV to the end, 0.20 V (typical) and 0.24 V (fast_hot) below twice VDD, so the common mode does not drift over 2000 updates and neither body approaches its lower limit. The typical level-7 deck stopped at 29.1 us with "timestep too small" (at an evaluation where the loop sits at balance) and was stopped by hand in its retry at half the reltol, so its figures are from the stopped try's waves. The fast_hot level-0 deck stopped the same way twice and ran through with the trapezoidal method. At fast_hot the searches fail because each evaluation now kicks VH by about +23 mV through the wide plate switches while the sampler still tracks, and the bench samples VH half a clock period after the last update, where the converter has the 26.8 ns of m3 without evaluations; the held VH then sits about 28 mV below the source, outside the search's range. The figures were read from the waves with the bench's own functions. R4 is open at fast_hot until the bench samples VH as the converter does.
+
+## Offset against the gate level (`make offset-gate`)
+
+The target runs benches/offset_gate.py at typical: for each of ten mismatch draws (the kit's mismatch sections with seeds 1 to 10) and five gate levels, the gates reset to VR with the plates on an estimate E, both plates then take the held VH (0.5 VDD, through the real sampler and 10 kOhm), and a 10-bit search with the pump frozen and both bodies at 1.00 V finds the offset against VH. Stepping E walks the common gate level over VR plus or minus 0.15 V (review F8). The cells are schematics; the draws are not checked to be the same as the sign-off's mismatch samples.
+
+Run of 24 December, schematic cells, level shifter with Cs = 400 fF, 50 searches, 1473 CPU-s in all:
+
+| Draw | Offset at -150, -75, 0, +75, +150 mV of gate level (mV) | Slope, mV per 100 mV |
+|---|---|---|
+| 1 | -0.450, -0.218, -0.425, -0.633, -0.810 | -0.146 |
+| 2 | -5.330, -5.204, -5.335, -5.426, -5.594 | -0.096 |
+| 3 | +2.956, +1.949, +0.350, +0.545, -0.109 | -0.971 |
+| 4 | +0.502, -0.238, -0.080, -0.360, -0.690 | -0.322 |
+| 5 | -7.588, -7.326, -7.219, -7.231, -7.211 | +0.109 |
+| 6 | -0.514, -0.007, -0.014, -0.299, -0.633 | -0.068 |
+| 7 | +2.686, +2.185, +1.784, +0.946, +0.896 | -0.621 |
+| 8 | -1.383, -1.515, -1.722, -1.887, -2.186 | -0.254 |
+| 9 | +1.597, -0.007, +0.507, +0.181, -0.273 | -0.457 |
+| 10 | +7.224, +6.383, +5.788, +5.231, +4.545 | -0.839 |
+
+The gate levels reached were within 10 mV of the steps' aims. Slope over the draws: mean -0.37, sigma 0.35, worst -0.97 mV per 100 mV. Offset at VR: mean -0.64 mV, sigma 3.60 mV, worst -7.22 mV, which the loop cancels at the level it runs at. What it can't cancel is the change with gate level inside a conversion: with the worst draw's slope, plus or minus 0.15 V of gate swing moves the offset by about plus or minus 1.5 mV, 1.2 LSB. These figures are what the converter model takes for the comparator's offset against gate voltage; whether that keeps the SNDR row is for the model to show, and the pair has not been resized for it.

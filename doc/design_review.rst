@@ -155,13 +155,13 @@ The first cut was reviewed once it converted at every corner. Each finding was s
      - serious
      - The G-side reset switch takes its gate from G when off, and a second switch blocks the high side.
      - sampler bench at every corner; make gate-hold.
-     - hold_settling in the rehearsal of 24 December: 0.559 mV at typical and 0.577 at fast_hot (2.65 and 3.03 before), but 0.661 mV at slow_cold, first run there, against 0.6. make gate-hold not rerun. Open.
+     - hold_settling in the rehearsal of 24 December: 0.559 mV at typical and 0.577 at fast_hot (2.65 and 3.03 before), but 0.661 mV at slow_cold, first run there, against 0.6. make gate-hold of 24 December at fast_hot: lowest minus gate -0.075 V, the gate changes by -2.3 mV (-0.59 fC), so the reset no longer conducts there. Open while hold_settling is.
    * - F8
      - The pair's offset against gate voltage, not measured, sets the SNDR row.
      - minor
      - Record it from the mismatch samples over VR plus or minus 0.15 V.
-     - mismatch runs.
-     - Not done yet. Listed with the model.
+     - make offset-gate (ten mismatch draws at typical, schematic cells).
+     - Run of 24 December: slope mean -0.37, sigma 0.35, worst -0.97 mV per 100 mV of gate level (long runs). The figure is written for the model in the design notes; whether the pair keeps the SNDR row waits for the model.
    * - F9
      - Each ngspice run was limited to 3600 seconds.
      - minor

@@ -47,6 +47,17 @@ def header(name):
     return "\n".join(lines) + "\n"
 
 
+def swap_corner(text, name):
+    """A deck of the first crossing with its corner lines and every supply parameter set to this crossing's.
+
+    signoff writes the supply both in the header and again after the control block, and the last
+    .param wins, so both go."""
+    body = text[text.index(".include cells.spice"):]
+    vdd = CROSSINGS[name][1]
+    body = re.sub(r"^\.param vdd=\S+\s*$", f".param vdd={vdd}", body, flags=re.M)
+    return header(name) + body
+
+
 def rows():
     """Rows of the spec that judge these benches, as (figure, row name, limit words, check)."""
     found = []
@@ -93,9 +104,7 @@ def run_deck(name, bench):
     folder = FOLDER / name / bench
     shutil.rmtree(folder, ignore_errors=True)
     shutil.copytree(template, folder, ignore=shutil.ignore_patterns("*.log", "*.txt", "*.cmd"))
-    text = (folder / "run.sp").read_text()
-    body = text[text.index(".include cells.spice"):]
-    (folder / "run.sp").write_text(header(name) + body)
+    (folder / "run.sp").write_text(swap_corner((folder / "run.sp").read_text(), name))
     env = dict(os.environ, SPICE_USERINIT_DIR=str(FOLDER / FIRST / "signoff" / "spice"), SIGNOFF_DIR=str(folder))
     slot = converter.core_slot(RUNS_AT_ONCE, FOLDER / "slots")
     try:

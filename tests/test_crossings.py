@@ -33,3 +33,14 @@ def test_rows_cover_only_the_crossings_benches():
     benches = {bench for bench, *_ in crossings.rows()}
     assert benches <= set(crossings.DECKS) | {"decision"}
     assert {"noise", "decision", "sampler"} <= benches
+
+
+def test_swapped_deck_runs_at_the_crossings_supply():
+    deck = ("* slow_cold\n.lib models mos_ss\n.param vdd=1.32\n.include cells.spice\nVDD vdd 0 {vdd}\n"
+            ".control\ntran 1n 10n\n.endc\n.param vdd=1.32\n.param other=1\n.end\n")
+    swapped = crossings.swap_corner(deck, "fast_hot_low_supply")
+    assert ".param vdd=1.08" in swapped and "vdd=1.32" not in swapped
+    assert "mos_ff" in swapped and "mos_ss" not in swapped
+    assert ".temp 85" in swapped and ".param other=1" in swapped
+    kept = crossings.swap_corner(deck, "fast_mos_wcs_passives")
+    assert kept.count(".param vdd=1.32") == 2 and "res_wcs" in kept

@@ -224,3 +224,7 @@ Each "offset after the last update" carries the loop's TRIM 1 dither, about plus
 **A swapped pair finger is not an LVS error.** The pair's fingers are grouped by body net with a well each, so a finger swapped to the other side moves into the other well with correct connections. The planted layout fault therefore ties a dummy's drain to the pair's output, which LVS catches.
 
 **Offset against the gate level (review F8).** make offset-gate of 24 December (schematic cells, typical, ten mismatch draws, bodies fixed at 1.00 V) gives the pair's offset over VR plus or minus 0.15 V with a slope of mean -0.37, sigma 0.35 and worst -0.97 mV per 100 mV of common gate level (long runs, "Offset against the gate level"). The model will use -0.37 plus or minus 0.35 mV per 100 mV, drawn per mismatch sample, and the worst draw, -0.97 mV per 100 mV, as the case it scores. At the worst draw that is about 1.2 LSB over the gate swing of one octant. The pair keeps its 16 um size until the model shows whether the SNDR row holds.
+
+**Crossings at the wrong supply.** The first crossings run (24 December) swapped the corner lines at the head of signoff's decks but kept the `.param vdd` that signoff writes again after the control block. ngspice takes the last definition, so the sampler, pump and noise decks of the two 1.08 V crossings ran at 1.32 V (the noise at "fast and hot, 1.08 V" came out equal to fast_hot's to four digits, which showed it). The runner now sets every supply parameter of the deck, and a test checks the swapped text; the decision bench, which takes its supply from the header, was not affected.
+
+**Comparator configuration starved of cores.** The first rehearsal with the shared core slots (24 December, stopped after 41 minutes) ran both configurations side by side, as before. offset_loop's decks each hold a slot for several minutes, so a slot came free about once a minute and the comparator configuration's 216 short decision decks waited behind them: its decision bench gave no value after its 30 minutes at typical. .ci/run now runs the comparator's configuration first and the converter's after it.

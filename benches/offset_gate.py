@@ -57,7 +57,6 @@ def deck(vh, ve, vdd, folder, header_path, netlist):
     half = offset_loop.PERIOD / 2
     base = offset_loop.steps(ve, [(RELEASE_NS + 4, vh)])
     window = offset_loop.steps(0, [(FREEZE_NS, 1)])
-    bits = " ".join(f"s{b}" for b in range(SEARCH_BITS - 1, -1, -1))
     weights = " + ".join(f"{2 ** b}*v(s{b}a)" for b in range(SEARCH_BITS))
     lines = [f"* offset at gate level, VH {vh:.4f} V, E {ve:.4f} V", f".include {header_path}",
              f".include {netlist}", f".include {converter.ROOT / 'cells' / 'comparator.spice'}",
@@ -79,22 +78,8 @@ def deck(vh, ve, vdd, folder, header_path, netlist):
              "VPRE pre_s 0 0", "VEN en_s 0 0",
              f"VCLK clk_s 0 PULSE(0 {vdd} {offset_loop.FIRST_CLOCK_NS - 0.2:.3f}n 100p 100p "
              f"{half - 0.1:.4f}n {offset_loop.PERIOD:.4f}n)"]
-    for bit, value in zip((2, 1, 0), (0, 0, 1)):
-        lines.append(f"VTRIM{bit} trim{bit}_s 0 {vdd * value}")
-    for name in ("grst", "selp", "seln", "pre", "en", "clk", "trim2", "trim1", "trim0"):
-        lines.append(f"XB{name} {name}_s {name} vdd 0 logic_buffer")
-    lines += ["XCKG clk vdd 0 cmp_clk vdd 0 clock_gate",
-              "XCMP vh vdac selp seln grst cmp_clk en pre trim2 trim1 trim0 dec vdd 0 comparator",
-              "XBD dec dec_out vdd 0 logic_buffer",
-              "",
-              "* the search, in Icarus",
-              f".model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2}",
-              ".model to_bench dac_bridge out_low=0 out_high=1 t_rise=100p t_fall=100p",
-              ".model search d_cosim simulation=\"ivlng\" sim_args=[\"offset_search.vvp\"]",
-              "ASIN [clk_s window dec_out] [d_clk d_go d_dec] to_logic",
-              f"ASEARCH [d_clk d_go d_dec] [{bits}] search",
-              f"ASOUT [{bits}] [{' '.join(f's{b}a' for b in range(SEARCH_BITS - 1, -1, -1))}] to_bench",
-              "",
+    lines += offset_loop.comparator_and_search(vdd, (0, 0, 1))
+    lines += [
               converter.settled_comparator(Path(netlist).read_text(), vdd, ve),
               "* held VH, charged bootstrap and DAC plate, bodies on their hold and step capacitors",
               f".ic v(vh)={vh} v(xsam.xhold.1)={vh} v(vin)={vh} v(xsam.boot_top)={vdd} v(xsam.xboot.1)={vdd}",

@@ -73,6 +73,26 @@ def search_offset_mv(code):
     return (code - 2 ** (SEARCH_BITS - 1) + 0.5) * SEARCH_STEP_MV
 
 
+def comparator_and_search(vdd, trim_bits):
+    """TRIM pins, the buffered controls, the comparator with its clock gate, and the Icarus search."""
+    bits = " ".join(f"s{b}" for b in range(SEARCH_BITS - 1, -1, -1))
+    lines = [f"VTRIM{bit} trim{bit}_s 0 {vdd * value}" for bit, value in zip((2, 1, 0), trim_bits)]
+    lines += [f"XB{name} {name}_s {name} vdd 0 logic_buffer"
+              for name in ("grst", "selp", "seln", "pre", "en", "clk", "trim2", "trim1", "trim0")]
+    return lines + ["XCKG clk vdd 0 cmp_clk vdd 0 clock_gate",
+                    "XCMP vh vdac selp seln grst cmp_clk en pre trim2 trim1 trim0 dec vdd 0 comparator",
+                    "XBD dec dec_out vdd 0 logic_buffer",
+                    "",
+                    "* the search, in Icarus",
+                    f".model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2}",
+                    ".model to_bench dac_bridge out_low=0 out_high=1 t_rise=100p t_fall=100p",
+                    ".model search d_cosim simulation=\"ivlng\" sim_args=[\"offset_search.vvp\"]",
+                    "ASIN [clk_s window dec_out] [d_clk d_go d_dec] to_logic",
+                    f"ASEARCH [d_clk d_go d_dec] [{bits}] search",
+                    f"ASOUT [{bits}] [{' '.join(f's{b}a' for b in range(SEARCH_BITS - 1, -1, -1))}] to_bench",
+                    ""]
+
+
 def deck(level, estimate, vdd, updates, trim, folder, header, netlist):
     """Transient deck of one grid level."""
     plan = schedule(updates)
@@ -86,7 +106,6 @@ def deck(level, estimate, vdd, updates, trim, folder, header, netlist):
     # VDAC: the estimate while the gates reset, VH in the loop, the search, the forcing level
     base = steps(ve, [(START_NS + 69.0, vh), (force_on, vh - FORCE_MV * 1e-3), (force_off, vh)])
     search_window = steps(0, [(freeze, 1), (force_on, 0), (force_off, 1)])
-    bits = " ".join(f"s{b}" for b in range(SEARCH_BITS - 1, -1, -1))
     weights = " + ".join(f"{2 ** b}*v(s{b}a)" for b in range(SEARCH_BITS))
     trim_bits = [(trim >> bit) & 1 for bit in (2, 1, 0)]
     lines = [f"* offset loop at {level:.4f} V", f".include {header}", f".include {netlist}",
@@ -112,22 +131,8 @@ def deck(level, estimate, vdd, updates, trim, folder, header, netlist):
              f"{force_off:.3f}n {vdd} {force_off + 0.15:.3f}n 0)",
              f"VCLK clk_s 0 PULSE(0 {vdd} {START_NS + FIRST_CLOCK_NS - 0.2:.3f}n 100p 100p "
              f"{half - 0.1:.4f}n {PERIOD:.4f}n)"]
-    for bit, value in zip((2, 1, 0), trim_bits):
-        lines.append(f"VTRIM{bit} trim{bit}_s 0 {vdd * value}")
-    for name in ("grst", "selp", "seln", "pre", "en", "clk", "trim2", "trim1", "trim0"):
-        lines.append(f"XB{name} {name}_s {name} vdd 0 logic_buffer")
-    lines += ["XCKG clk vdd 0 cmp_clk vdd 0 clock_gate",
-              "XCMP vh vdac selp seln grst cmp_clk en pre trim2 trim1 trim0 dec vdd 0 comparator",
-              "XBD dec dec_out vdd 0 logic_buffer",
-              "",
-              "* the search, in Icarus",
-              f".model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2}",
-              ".model to_bench dac_bridge out_low=0 out_high=1 t_rise=100p t_fall=100p",
-              ".model search d_cosim simulation=\"ivlng\" sim_args=[\"offset_search.vvp\"]",
-              "ASIN [clk_s window dec_out] [d_clk d_go d_dec] to_logic",
-              f"ASEARCH [d_clk d_go d_dec] [{bits}] search",
-              f"ASOUT [{bits}] [{' '.join(f's{b}a' for b in range(SEARCH_BITS - 1, -1, -1))}] to_bench",
-              "",
+    lines += comparator_and_search(vdd, trim_bits)
+    lines += [
               # VR and the gates start settled (review F1), except when the run starts from a supply ramp
               "" if START_NS else converter.settled_comparator(Path(netlist).read_text(), vdd, ve),
               SOLVER,

@@ -25,6 +25,11 @@ SEARCH_CYCLES = SEARCH_BITS + 1
 SEARCH_STEP_MV = 0.04
 FORCED_UPDATES = 2
 FORCE_MV = 10.0
+# The pump's window opens for the forced updates this long after the falling edge, once the last search
+# trial's UP or DN has cleared. Opened on that edge with UP still high, the pump dropped both bodies by
+# 5 to 10 mV at once, so two forced updates moved BP - BN by anything from -12 to +15 mV (design notes).
+# In the converter CP_EN rises after cycles without evaluations, so no pulse is pending then.
+WINDOW_DELAY_NS = 3.0
 # fixed step until the production trim chooses one
 TRIM = 1
 PROBES = ["v(xcmp.bp)", "v(xcmp.bn)", "v(xcmp.up)", "v(xcmp.dn)", "v(vdacs)", "v(base)", "v(vh)", "v(xcmp.gp)",
@@ -127,7 +132,8 @@ def deck(level, estimate, vdd, updates, trim, folder, header, netlist):
              f"{freeze + 0.15:.3f}n 0)",
              f"VPRE pre_s 0 PWL({at(0, vdd)} {at(60, vdd)} {at(60.15, 0)})",
              f"VEN en_s 0 PWL({at(0, 0)} {at(FIRST_CLOCK_NS - 5, 0)} {at(FIRST_CLOCK_NS - 4.85, vdd)} "
-             f"{freeze:.3f}n {vdd} {freeze + 0.15:.3f}n 0 {force_on:.3f}n 0 {force_on + 0.15:.3f}n {vdd} "
+             f"{freeze:.3f}n {vdd} {freeze + 0.15:.3f}n 0 {force_on + WINDOW_DELAY_NS:.3f}n 0 "
+             f"{force_on + WINDOW_DELAY_NS + 0.15:.3f}n {vdd} "
              f"{force_off:.3f}n {vdd} {force_off + 0.15:.3f}n 0)",
              f"VCLK clk_s 0 PULSE(0 {vdd} {START_NS + FIRST_CLOCK_NS - 0.2:.3f}n 100p 100p "
              f"{half - 0.1:.4f}n {PERIOD:.4f}n)"]

@@ -37,11 +37,12 @@ XCIP OUTP VSS cap_cmim w=6.5u l=6.5u
 XCIN OUTN VSS cap_cmim w=6.5u l=6.5u
 
 * kick compensation
-* Each gate sees about 5 fF to CLKB. Its step cancels part of the pair's common kick in evaluation,
+* Each gate sees about 3.3 fF to CLKB. Its step cancels part of the pair's common kick in evaluation,
 * which would otherwise land on the unequal plate impedances of a conversion (VH floating on 0.45 pF,
-* VDAC on 2.2 pF) as an offset the loop never sees. The 16 um pair and the wide plate switches carry
-* more of that kick onto VH than the first cut; 1.85 um balanced the +1 mV and -1 mV decisions at
-* fast_hot, where 1.55 um left the 191 LSB cases below their estimate one-sided (design notes).
-XKP GP CLKB cap_cmim w=1.85u l=1.85u
-XKN GN CLKB cap_cmim w=1.85u l=1.85u
+* VDAC on 2.2 pF) as an offset the loop never sees. With the 400 fF shifter capacitors the conversion
+* offset at grid level 3 and typical was -1.87, +0.41 and +1.85 mV for 1.85, 1.45 and 1.15 um; 1.50 um
+* gives +0.16 at typical, +0.33 at fast_hot and -0.77 at slow_cold (offset-loop decks on the
+* extracted cells, design notes).
+XKP GP CLKB cap_cmim w=1.5u l=1.5u
+XKN GN CLKB cap_cmim w=1.5u l=1.5u
 .ends

@@ -82,3 +82,18 @@ def test_measure_files(tmp_path):
     bad.write_text("gate_min\n")
     with pytest.raises(ValueError):
         converter.read_measures(bad)
+
+
+def test_pump_window_opens_after_the_last_search_pulse(tmp_path):
+    """The forced updates' window opens inside the low phase, after the falling edge that ends the
+    search's last UP or DN, and before the first forced evaluation."""
+    inputs = converter.local_inputs("typical", tmp_path)
+    text = offset_loop.deck(0.6, 576, 1.2, 8, 1, tmp_path, inputs["header"], inputs["netlist"])
+    line = next(l for l in text.splitlines() if l.startswith("VEN "))
+    points = line[line.index("(") + 1:line.rindex(")")].split()
+    times = [float(t.rstrip("n")) for t in points[0::2]]
+    values = [float(v) for v in points[1::2]]
+    plan = offset_loop.schedule(8)
+    falling = offset_loop.rise_ns(plan["forced"]) - offset_loop.PERIOD / 2
+    opening = next(t for t, v, before in zip(times[1:], values[1:], values) if before == 0 and v > 0 and t > falling - 1)
+    assert falling + 1.0 < opening < offset_loop.rise_ns(plan["forced"]) - 2.0

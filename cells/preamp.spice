@@ -37,12 +37,13 @@ XCIP OUTP VSS cap_cmim w=6.5u l=6.5u
 XCIN OUTN VSS cap_cmim w=6.5u l=6.5u
 
 * kick compensation
-* Each gate sees about 3.3 fF to CLKB. Its step cancels part of the pair's common kick in evaluation,
+* Each gate sees about 4.2 fF to CLKB. Its step cancels part of the pair's common kick in evaluation,
 * which would otherwise land on the unequal plate impedances of a conversion (VH floating on 0.45 pF,
-* VDAC on 2.2 pF) as an offset the loop never sees. With the 400 fF shifter capacitors the conversion
-* offset at grid level 3 and typical was -1.87, +0.41 and +1.85 mV for 1.85, 1.45 and 1.15 um; 1.50 um
-* gives +0.16 at typical, +0.33 at fast_hot and -0.77 at slow_cold (offset-loop decks on the
-* extracted cells, design notes).
-XKP GP CLKB cap_cmim w=1.5u l=1.5u
-XKN GN CLKB cap_cmim w=1.5u l=1.5u
+* VDAC on 2.2 pF) as an offset the loop never sees. The kick follows the gates' level and the charge
+* here does not, so one size can't null both: with the 400 fF shifter capacitors, 1.50 um nulled the
+* conversion offset at the loop's gate level (+0.16 mV at typical) but turned the -1 mV decisions with
+* the gates below VR at typical and fast_hot; 1.70 um leaves -0.84, -0.95 and -1.67 mV at typical,
+* fast_hot and slow_cold (grid level 3) and makes every decision (design notes).
+XKP GP CLKB cap_cmim w=1.7u l=1.7u
+XKN GN CLKB cap_cmim w=1.7u l=1.7u
 .ends

@@ -35,7 +35,7 @@ ITEM_GAP = 0.45
 GROUP_GAP = 3.5
 
 # kick-back capacitor side (um), equal to XKP and XKN in cells/preamp.spice
-KICK_CAP = 1.5
+KICK_CAP = 1.7
 
 
 # kit devices

@@ -197,7 +197,7 @@ Each "offset after the last update" carries the loop's TRIM 1 dither, about plus
 
 **Forced updates opened the pump's window with UP high.** offset_loop's two forced updates, which give the body sensitivity, moved BP - BN by anything from -12.6 to +15 mV instead of twice the 3.3 to 3.7 mV step, so the sensitivity came out between -0.58 and 3.41 mV/mV where the other levels gave about 0.26, and one slow_cold level scored a residual of 21 mV (sign-off rehearsal of 24 December, stopped after offset_loop, decision, noise, sampler, hold_droop, pump and startup). The bench opened the pump's window on the falling edge that ends the search's last evaluation, while its UP was still high, and the pump then dropped both bodies by 5 to 10 mV at once, from raise islands that are cleared to VSS outside the window. In the converter CP_EN rises after cycles without evaluations, so no pulse is pending then. The window now opens 3 ns into the low phase; scratch decks of level 3 then moved BP - BN by -6.6, -6.0 and +7.2 mV in the two forced updates and gave 0.257, 0.243 and 0.260 mV/mV at typical, slow_cold and fast_hot. A test checks the opening time.
 
-**Conversion offset moved by the larger shifter capacitors (review F2).** With Cs = 400 fF and 1.85 um kick capacitors, the same rehearsal's offset_loop gave -1.50 to -1.88 mV after the last update at typical, -1.46 to -1.93 at fast_hot, -0.63 to -2.32 at slow_cold, and -0.9 to -2.5 mV over the mismatch samples: the kick compensation balanced for 200 fF now overshoots. Scratch offset-loop decks on the rehearsal's extracted cells with only XKP and XKN changed gave, at level 3 and typical, -1.87, +0.41 and +1.85 mV for 1.85, 1.45 and 1.15 um, about -1.8 mV per um2. With 1.50 um: +0.67, +0.16 and +0.49 mV at levels 0, 3 and 7 (typical), +0.79, +0.33 and +0.40 (fast_hot), -0.77 at level 3 (slow_cold), each figure carrying the TRIM 1 dither of about plus or minus 0.43 mV. The preamp now has 1.50 um kick capacitors, and its drawing passes DRC and LVS.
+**Conversion offset moved by the larger shifter capacitors (review F2).** With Cs = 400 fF and 1.85 um kick capacitors, the same rehearsal's offset_loop gave -1.50 to -1.88 mV after the last update at typical, -1.46 to -1.93 at fast_hot, -0.63 to -2.32 at slow_cold, and -0.9 to -2.5 mV over the mismatch samples: the kick compensation balanced for 200 fF now overshoots. Scratch offset-loop decks on the rehearsal's extracted cells with only XKP and XKN changed gave, at level 3 and typical, -1.87, +0.41 and +1.85 mV for 1.85, 1.45 and 1.15 um, about -1.8 mV per um2. With 1.50 um: +0.67, +0.16 and +0.49 mV at levels 0, 3 and 7 (typical), +0.79, +0.33 and +0.40 (fast_hot), -0.77 at level 3 (slow_cold), each figure carrying the TRIM 1 dither of about plus or minus 0.43 mV. With 1.50 um, however, the comparator configuration's decision bench (rehearsal from commit ed2a686, stopped after it) missed 6 decisions at typical and 13 at fast_hot, every one a -1 mV evaluation with the gates below VR (0.22 and 0.33 V at fast_hot), which came out the wrong way: the kick, and so the conversion offset, follows the gates' level, while the compensation is a fixed charge per edge. With 1.70 um the decision bench makes every decision at typical (2.93 ns) and fast_hot (1.74 ns) (signoff sim, extracted cells), and the level-3 scratch decks give -0.84, -0.95 and -1.67 mV at typical, fast_hot and slow_cold. The preamp now has 1.70 um kick capacitors, and its drawing passes DRC and LVS. Nulling the offset at every gate level needs a compensation that follows the gates' level, or plates isolated from their sources for the nanosecond of a decision; neither is built.
 
 **Hold droop at fast_hot with the wide plate switches.** The same rehearsal's hold_droop bench at fast_hot gave 13.4 mV at VH = 0 and -16.7 mV at VH = VDD with the input held, 17.8 mV with a full-scale step, 0.29 mV at mid-supply (1.02 mV at typical, 0.75 at slow_cold): VH is pulled towards VDAC near mid-supply through the off plate switches of both shifters, 4u NMOS and 8u PMOS since the plates had to settle at slow_cold. This is the first whole run of the bench since the switches were widened; the earlier 5.55 mV was with the narrow switches. Narrow switches with boosted gates, or a T-switch with its middle node held at the plate, would be needed; neither is built.
 

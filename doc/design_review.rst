@@ -119,13 +119,13 @@ The first cut was reviewed once it converted at every corner. Each finding was s
      - serious
      - vr_divider is ten equal rhigh units, 10 kOhm at VR with 0.5 pF. Benches power up with 60 ns of body precharge and 65 ns of gate reset.
      - decision and offset_loop print gate_error_mv, each gate against 0.3 VDD + alpha (plate - E) with alpha fitted, and a project row fails it above 5 mV.
-     - VR now settles in a few ns. In the sign-off rehearsal of 24 December gate_error_mv reads 5.03, 22.1 and 6.32 mV in decision and 5.23 and 7.96 mV in offset_loop (typical, slow_cold, fast_hot; offset_loop gives no value at slow_cold), all gates low by a similar amount: the gate reset's release injection, and at slow_cold a reset that has not settled. Open (signoff/pending).
+     - VR now settles in a few ns. Rehearsal of 25 December (commit 5af004a): gate_error_mv 1.49, 3.75 and 1.06 mV in the comparator configuration's decision bench and 1.57, 5.64 and 3.47 mV in offset_loop (typical, slow_cold, fast_hot), up to 9.29 mV over the mismatch samples: the gate reset's release injection, and at slow_cold a reset not quite settled. The decision bench's row is met; offset_loop's stays open (signoff/pending).
    * - F2
      - The pair's kick at the evaluation edge works into unequal plate impedances in a conversion, an offset of about -1 mV that the loop can't see.
      - serious
      - XKP and XKN resized to null the kick at the evaluation edge with the extracted layout (1.15 um, the kit's smallest MIM).
      - offset_loop's offset in conversion configuration at every level and corner; a comparator deck that measures both configurations.
-     - Conversion offset against the loop's, matched pair: -0.42 to +0.36 mV over the three corners (design notes). offset_loop in the rehearsal of 24 December: -0.21 to +0.30 mV after the last update at typical, +0.46 to +0.71 mV at fast_hot, but a residual of 1.18 mV at typical and 1.23 to 2.90 mV over the mismatch samples with the TRIM 1 ripple. Open.
+     - The conversion offset follows the gates' level while the compensation is a fixed charge, so one size can't null it everywhere: 1.50 um nulled it at the loop's gate level but turned -1 mV decisions with the gates below VR; 1.70 um leaves -0.49 to -0.93 mV at typical, -1.10 to -1.67 at slow_cold and -0.46 to -1.11 at fast_hot after the last update (offset_loop, rehearsal of 25 December) and makes every decision. Open (residual_offset).
    * - F3
      - Benches held VH through 10 kOhm to a stiff source while evaluating in conversion configuration.
      - serious
@@ -143,7 +143,7 @@ The first cut was reviewed once it converted at every corner. Each finding was s
      - serious
      - Resized, trim steps rechecked.
      - comparator DRC once the pump is listed; pump bench.
-     - Pump bench in the rehearsal of 24 December: TRIM 0 step 0.052 to 0.065 mV, TRIM 7 1.41 to 1.82 mV, up over down 1.16 to 1.20, droop 0.031 to 0.044 steps. The pump's layout is not in the comparator configuration yet (signoff/pending).
+     - Pump bench in the rehearsal of 25 December: TRIM 0 step 0.051 to 0.065 mV, TRIM 7 1.41 to 1.81 mV, up over down 1.16 to 1.20, droop 0.031 to 0.043 steps, and all four rows held at the four corner crossings. The pump's layout is not in the comparator configuration yet (signoff/pending).
    * - F6
      - The octant-edge run's inputs sat 4 LSB from each edge, inside the converter's own offset, so four of seven edges were never crossed.
      - serious
@@ -155,7 +155,7 @@ The first cut was reviewed once it converted at every corner. Each finding was s
      - serious
      - The G-side reset switch takes its gate from G when off, and a second switch blocks the high side.
      - sampler bench at every corner; make gate-hold.
-     - hold_settling in the rehearsal of 24 December: 0.559 mV at typical and 0.577 at fast_hot (2.65 and 3.03 before), but 0.661 mV at slow_cold, first run there, against 0.6. make gate-hold of 24 December at fast_hot: lowest minus gate -0.075 V, the gate changes by -2.3 mV (-0.59 fC), so the reset no longer conducts there. Open while hold_settling is.
+     - hold_settling in the rehearsal of 25 December: 0.364, 0.502 and 0.563 mV at typical, slow_cold and fast_hot (met; 0.603 and 0.656 mV at the two fast corner crossings), and the planted sampler fault is caught. make gate-hold of 24 December at fast_hot: lowest minus gate -0.075 V, the gate changes by -2.3 mV (-0.59 fC), so the reset no longer conducts there. Done at the three corners.
    * - F8
      - The pair's offset against gate voltage, not measured, sets the SNDR row.
      - minor

@@ -4,7 +4,7 @@ Forsac is a 10-bit, 2 MS/s separated-block SAR ADC hard macro on IHP SG13G2 for 
 
 Because the hold node and the DAC meet only at the comparator, the comparator's common mode follows the input. Two capacitive level shifters put the PMOS input pair near the same gate voltage at every input level, using the estimate E = 128 x DOUT[9:7] + 64 of the previous conversion. A time-domain loop then cancels the remaining offset by tuning the pair's n-well bodies through a charge pump, with three updates in every sampling window.
 
-This is the second cut. Every block is on transistors. The comparator's leaf cells tdamp_pd, vr_divider, preamp and level_shifter are drawn by layout/comparator.py from the kit's PCells, pass DRC and LVS, and every bench simulates their extracted netlists. charge_pump is drawn but not signed off yet, and the other blocks are schematics with estimated wire loads and junction areas. The comparator is too slow at slow_cold with its drawn wiring, which spoils the converter's rows there. The model, the trim and the logic's flow come next. What is not met or not built is listed in signoff/pending.
+This is the second cut. Every block is on transistors. The comparator's leaf cells tdamp_pd, vr_divider, preamp and level_shifter are drawn by layout/comparator.py from the kit's PCells, pass DRC and LVS, and every bench simulates their extracted netlists; the comparator's own configuration signs off with its decision bench met at every corner. charge_pump is drawn but not signed off yet, and the other blocks are schematics with estimated wire loads and junction areas. The model, the trim and the logic's flow come next. What is not met or not built is listed in signoff/pending.
 
 ## Block diagram
 
@@ -23,40 +23,42 @@ This is the second cut. Every block is on transistors. The comparator's leaf cel
 
 ## Results
 
-The figures come from one sign-off rehearsal of 24 December: `.ci/run` on a clean clone with an empty HOME, both configurations side by side on 8 cores, TRIM held at 1 because the trim procedure is not built. In the converter configuration (forsac) the comparator's four drawn cells are simulated as extracted and the other cells as schematics. The schematic figures of the comparator come from `make decision-schematic` of the same day, the decision bench run outside signoff on the schematic cells.
+The figures come from the sign-off rehearsal of 25 December from commit 5af004a: `.ci/run` on a clean clone with an empty HOME on 8 cores, the comparator's configuration first, then the converter's, TRIM held at 1 because the trim procedure is not built. In the converter configuration (forsac) the comparator's four drawn cells are simulated as extracted and the other cells as schematics. That rehearsal did not end green: the corner crossings ran beside its last 40 minutes, and three of its benches (grid, decision and power at typical) reached signoff's time-out of 30 minutes, so their figures come from `signoff sim signoff/forsac.toml BENCH --corner CORNER` on the same commit and cells, run alone afterwards. Every figure names its run below.
 
 Comparator, decision bench (limit 7 ns, 1 mV differential, every grid level, octant edge and 191 LSB move):
 
 | Run | typical | slow_cold | fast_hot | Met |
 |---|---|---|---|---|
-| extracted, comparator configuration | 6.20 ns | 8.93 ns, 41 of 72 decisions missed | 3.62 ns | no |
-| extracted, forsac configuration | 6.20 ns | 8.93 ns, 41 of 72 missed | 3.62 ns | no |
-| schematic, `make decision-schematic` | 4.68 ns | 8.93 ns, 17 of 72 missed | 8.93 ns, 2 of 72 missed | no |
+| extracted, comparator configuration (rehearsal) | 2.93 ns | 5.91 ns | 1.74 ns | yes |
+| extracted, forsac configuration (rehearsal; typical from signoff sim) | 2.93 ns | 5.91 ns | 1.74 ns | yes |
+| schematic, `make decision-schematic` of 25 December, commit 5af004a | 2.00 ns | 4.20 ns | 1.18 ns | yes |
 
-The comparator configuration also passes DRC, LVS and extraction of the four cells, and catches its planted layout fault.
+Gate level error (project row, 5 mV) 1.49, 3.75 and 1.06 mV, and input error (project row, 0.1 mV) 0.455, 1.19 and 0.589 mV at typical, slow_cold and fast_hot (comparator configuration). The comparator configuration also passes DRC, LVS and extraction of the four cells and catches its planted layout fault: SIGNOFF PASS.
+
+Comparator noise, estimate from .noise (limit 0.3 mV): extracted preamp and shifter 0.295, 0.247 and 0.352 mV at typical, slow_cold and fast_hot (rehearsal); schematic 0.310, 0.247 and 0.369 mV (`signoff sim signoff/forsac.toml noise --corner CORNER --schematic`, 25 December, commit 5af004a). The extracted estimate misses at fast_hot, the schematic one at typical and fast_hot.
 
 Converter (forsac configuration):
 
 | Row | Limit | typical | slow_cold | fast_hot | Met |
 |---|---|---|---|---|---|
-| function_typical, grid_linearity (fit error) | 1.5 LSB | 1.27 | 4.75 | 0.67 | no |
-| step_recovery (project row) | 1.5 LSB | 1 | 15 | 0 | no |
-| comparator_noise (estimate from .noise) | 0.3 mV | 0.301 | 0.264 | 0.343 | no |
-| hold_settling | 0.6 mV | 0.559 | 0.661 | 0.577 | no |
-| residual_offset (10 mismatch samples, typical) | 0.6 mV | 1.23 to 2.90 (1.18 without mismatch) | | | no |
-| loop_stability (ripple) | 1 LSB | 0.92 (up to 3.05 over the samples) | no value: the loop stalls | 1.10 | no |
-| loop_startup | 0.6 mV | 0.56 | 18.06 | 0.65 | no |
-| hold_droop (project row) | 0.12 mV | 0.59 | 0.89 | 5.55 | no |
-| pump TRIM 0 and TRIM 7 steps, up over down (project rows) | | 0.058 and 1.63 mV, 1.18 | 0.052 and 1.41 mV, 1.20 | 0.065 and 1.82 mV, 1.16 | yes |
-| power, analog supply and input source only | 260 uW | 67.6 | | | not judged |
+| function_typical, grid_linearity (fit error; signoff sim) | 1.5 LSB | 1.25 | 0.964 | 1.25 | yes |
+| step_recovery (project row) | 1.5 LSB | 1 | 15 | 1 | no |
+| hold_settling | 0.6 mV | 0.364 | 0.502 | 0.563 | yes |
+| residual_offset (10 mismatch samples, typical) | 0.6 mV | 1.34 to 2.03 (1.78 without mismatch) | | | no |
+| loop_stability (ripple) | 1 LSB | 0.83 (up to 1.54 over the samples) | 0.75 | 1.50 | no |
+| loop_startup | 0.6 mV | 1.82 | 1.09 | 1.12 | no |
+| loop_gate_level (project row) | 5 mV | 1.57 (up to 9.29 over the samples) | 5.64 | 3.47 | no |
+| hold_droop (project row) | 0.12 mV | 1.02 | 0.75 | 17.8 | no |
+| pump TRIM 0 and TRIM 7 steps, up over down, droop (project rows) | 0.1 mV, 0.6 mV, 2, 0.1 step | 0.057 and 1.63 mV, 1.18, 0.043 | 0.051 and 1.41 mV, 1.20, 0.031 | 0.065 and 1.81 mV, 1.16, 0.035 | yes |
+| power, analog supply and input source only (signoff sim) | 260 uW | 68.9 | | | not judged |
 
-At slow_cold the comparator does not decide within the high phase in about half the decision bench's cases. The grid's first conversions after reset then read 1023 at the upper levels, the step bench's first codes go wrong, and the offset loop leaves its bodies near their post-reset level, so the search runs out of range. The logic's power from Liberty, the model rows, the logic bench and the flow are not built. signoff/pending lists every open item with its reason, and CI prints it.
+The comparator now decides within 6 ns at every corner, the offset loop converges at slow_cold, and the grid meets its 1.5 LSB at every corner. What remains is the conversion offset that the loop can't see (about -0.5 to -1.7 mV after its last update, see the design notes on the kick compensation) with the TRIM 1 dither on top of it, the comparator's noise at fast_hot, the hold droop through the wide plate switches at fast_hot, and wrong upper codes at slow_cold in the step bench. The logic's power from Liberty, the model rows, the logic bench and the flow are not built. signoff/pending lists every open item with its reason, and CI prints it.
 
-The octant-edge run (`make octant-edges`, schematic at typical) now takes its inputs from the measured transfer. It straddles all seven edges, and every step is 8 or 9 codes (doc/long_runs.md).
+The octant-edge run (`make octant-edges`, schematic at typical, 24 December, an earlier comparator) takes its inputs from the measured transfer. It straddles all seven edges, and every step is 8 or 9 codes (doc/long_runs.md). The corner crossings (`make crossings`, 25 December) are in doc/long_runs.md too.
 
 ### Offset and gain error of the converter
 
-The first pass of that run gives code = -7.1 + 1.017 x input (LSB of the supply), and the grid at typical in the sign-off gives about -8 LSB and +2.5 %. Two causes fit these figures; neither has been separated out by its own run. The offset is the sampler's pedestal: the decision bench reads the held VH 9 to 16 mV below its source, which is 8 to 14 LSB. The gain error is the load on the DAC's top plate. The minus level shifter's series capacitors (about 48 fF from the drawn values) and 30 fF of wiring sit on 2.2 pF, which attenuates every DAC step by about 3.5 %. The code must then rise by as much to balance VH. The pedestal's change across the range and the plus shifter's share of VH move the figure down from that estimate. The model issue will take both from the transistor runs.
+The first pass of the octant-edge run (24 December, 200 fF shifter capacitors) gives code = -7.1 + 1.017 x input (LSB of the supply), and the grid at typical in the sign-off gives about -8 LSB and +2.5 %. Two causes fit these figures; neither has been separated out by its own run. The offset is the sampler's pedestal: the decision bench reads the held VH 9 to 16 mV below its source, which is 8 to 14 LSB. The gain error is the load on the DAC's top plate. The minus level shifter's series capacitors (about 48 fF then, about 100 fF with the 400 and 137 fF capacitors of this cut) and 30 fF of wiring sit on 2.2 pF, which attenuated every DAC step by about 3.5 % then and about 6 % now; the present grid's gain has not been fitted for this text. The code must then rise by as much to balance VH. The pedestal's change across the range and the plus shifter's share of VH move the figure down from that estimate. The model issue will take both from the transistor runs.
 
 ## Set-up and use
 
@@ -69,9 +71,9 @@ make grid     # main job: the eight grid inputs converted at typical on transist
 make test     # the project's own tests
 ```
 
-`make signoff` runs the whole sign-off of both configurations, and `.ci/run` is what CI runs. `make layout` draws the comparator's cells into build/gds and checks LU.b and the wide-line spacing rules on them with the project's own script. The long runs that CI can't hold are make targets whose results are kept in doc/long_runs.md: `make octant-edges`, `make loop-2000`, `make gate-hold` and `make decision-schematic`. `make tables` makes the gm/ID and delay tables of sg13_lv_nmos and sg13_lv_pmos that the cells were sized from (into build/sizing).
+`make signoff` runs the whole sign-off of both configurations, and `.ci/run` is what CI runs. `make layout` draws the comparator's cells into build/gds and checks LU.b and the wide-line spacing rules on them with the project's own script. The long runs that CI can't hold are make targets whose results are kept in doc/long_runs.md: `make octant-edges`, `make loop-2000`, `make gate-hold`, `make decision-schematic`, `make offset-gate` and `make crossings`. `make tables` makes the gm/ID and delay tables of sg13_lv_nmos and sg13_lv_pmos that the cells were sized from (into build/sizing).
 
-The sign-off of both configurations took 90 minutes of wall time on 8 cores in the rehearsal of 24 December, against the 45 minutes aimed at. The profile is in doc/design_notes.md.
+The sign-off of both configurations took 90 minutes of wall time on 8 cores in the rehearsal of 24 December, against the 45 minutes aimed at, and 107 minutes in that of 25 December, whose last 40 minutes shared the machine with the corner crossings. The profile is in doc/design_notes.md.
 
 ## Files
 

@@ -120,7 +120,7 @@ The ranges are over the lowest, middle and highest grid levels. 1.15 um is also 
 | startup | forsac | 3 | 8.0 | 643 | 81 | 1.7 % |
 | sampler, hold_droop, pump, noise | forsac | one a corner | | 910 to 990, 216 to 236, 226 to 319 and 17 to 35 s of wall time a corner under load | | |
 
-The plan's budgets are 60 CPU-s per simulated us for the whole converter and 20 for the comparator benches; both are missed by 3 to 7 times, and the 45-minute sign-off by a factor of two. Alone on one core, the same offset-loop deck runs at about 95 CPU-s per us (400 ns in 38 s), so about 30 % of the figures above is the cost of eight runs sharing the machine's caches and memory. Gains tried so far: the 0.5 ns step cap, trtol back to 7, decision cases as separate decks, reltol 2e-4 in offset_loop (18 %); the trapezoidal method is 24 % faster on the offset-loop deck but is kept as the last retry only, and KLU saved 3 %. The offset-loop bench is the lever: 13 instances of eight 1.65 us levels, of which 1.15 us is the loop settling from its precharge.
+The rehearsal of 25 December (commit 5af004a, configurations one after the other) took 107 minutes, 13 of them the comparator's configuration; the corner crossings ran beside its last 40 minutes, and grid, decision and power at typical reached signoff's 30-minute time-out there, so it is not a clean timing and the table above stands. The plan's budgets are 60 CPU-s per simulated us for the whole converter and 20 for the comparator benches; both are missed by 3 to 7 times, and the 45-minute sign-off by a factor of two. Alone on one core, the same offset-loop deck runs at about 95 CPU-s per us (400 ns in 38 s), so about 30 % of the figures above is the cost of eight runs sharing the machine's caches and memory. Gains tried so far: the 0.5 ns step cap, trtol back to 7, decision cases as separate decks, reltol 2e-4 in offset_loop (18 %); the trapezoidal method is 24 % faster on the offset-loop deck but is kept as the last retry only, and KLU saved 3 %. The offset-loop bench is the lever: 13 instances of eight 1.65 us levels, of which 1.15 us is the loop settling from its precharge.
 
 **Runs share the cores by count.** In the sign-off rehearsal of 24 December from commit c509ca7, offset_loop's eight mismatch samples ran side by side with eight levels each, 64 ngspice runs on 8 cores for about 40 minutes, each at about an eighth of a core. The profile above puts the cost of such sharing near 30 % (95 against 133 CPU-s per simulated us for the same deck). Every run that the project's runner starts now first takes one of eight slots, an exclusive lock on a file under build/ngspice-slots, and waits while all are held, so at most eight of the project's runs share the machine across both configurations. The plain-deck benches, which signoff runs itself, take no slot. The gain has not been timed by a whole sign-off yet.
 
@@ -179,7 +179,7 @@ Each "offset after the last update" carries the loop's TRIM 1 dither, about plus
 
 **Held VH read during an evaluation.** offset_loop first read VH for the pedestal at the search's read-back time, which falls in an evaluation, where each gate kick moves the floating VH by about 4 mV. Its offsets then came out 4.1 to 4.5 mV at every level, against 0.4 mV from the comparator deck that measures both configurations. VH is now read in the reset phase before the last trial. The same run's waves then give -0.21 to +0.28 mV after the last update at typical.
 
-**The converter's slow_cold rows fall with the drawn comparator.** With the extracted cells in every bench, the sign-off rehearsal of 24 December missed grid_linearity (4.75 LSB), step_recovery (15 LSB), loop_startup (18 mV) and loop_stability (no value) at slow_cold, all of which the first cut's schematic met or nearly met. The decision bench misses 41 of 72 decisions there, the grid's upper levels read 1023 in their first conversion, and offset_loop leaves the bodies at their post-reset level with offsets of +7 to +24 mV, so its search runs out of its 20 mV range. The common cause is taken to be the decision time; it is not fixed (see "Decision too slow at slow_cold" above). hold_settling at slow_cold, 0.661 mV, was first run in the same rehearsal and is not explained yet.
+**The converter's slow_cold rows fall with the drawn comparator.** With the extracted cells in every bench, the sign-off rehearsal of 24 December missed grid_linearity (4.75 LSB), step_recovery (15 LSB), loop_startup (18 mV) and loop_stability (no value) at slow_cold, all of which the first cut's schematic met or nearly met. The decision bench misses 41 of 72 decisions there, the grid's upper levels read 1023 in their first conversion, and offset_loop leaves the bodies at their post-reset level with offsets of +7 to +24 mV, so its search runs out of its 20 mV range. The common cause is taken to be the decision time; it is not fixed (see "Decision too slow at slow_cold" above). With the faster preamp, the wide plate switches and the 400 fF shifter capacitors the decision takes 5.91 ns at slow_cold with none missed, the grid's fit error there is 0.964 LSB (signoff sim grid, 25 December, commit 5af004a) and offset_loop converges (ripple 0.75 LSB). The step bench still scores 15 LSB at slow_cold: from reset at 0.96 VDD it reads 1023 and then 1008, although the grid's level 7 (also 0.96 VDD) converts within its fit. Its cause is not isolated. hold_settling at slow_cold, 0.661 mV, was first run in the same rehearsal and is not explained yet.
 
 **Trim capacitors under the MIM minimum (review F5).** The 14 lowering units were 1.2996 um2, under MIM.f. They are now 1.15 um square (1.3225 um2), and every MIM in the pump is at least 1.32 um2. The pump bench gives 0.052 to 0.065 mV at TRIM 0 and 1.41 to 1.83 mV at TRIM 7, input-referred, with up and down steps within 1.2 of each other (schematic, three corners).
 
@@ -200,6 +200,23 @@ Each "offset after the last update" carries the loop's TRIM 1 dither, about plus
 **Conversion offset moved by the larger shifter capacitors (review F2).** With Cs = 400 fF and 1.85 um kick capacitors, the same rehearsal's offset_loop gave -1.50 to -1.88 mV after the last update at typical, -1.46 to -1.93 at fast_hot, -0.63 to -2.32 at slow_cold, and -0.9 to -2.5 mV over the mismatch samples: the kick compensation balanced for 200 fF now overshoots. Scratch offset-loop decks on the rehearsal's extracted cells with only XKP and XKN changed gave, at level 3 and typical, -1.87, +0.41 and +1.85 mV for 1.85, 1.45 and 1.15 um, about -1.8 mV per um2. With 1.50 um: +0.67, +0.16 and +0.49 mV at levels 0, 3 and 7 (typical), +0.79, +0.33 and +0.40 (fast_hot), -0.77 at level 3 (slow_cold), each figure carrying the TRIM 1 dither of about plus or minus 0.43 mV. With 1.50 um, however, the comparator configuration's decision bench (rehearsal from commit ed2a686, stopped after it) missed 6 decisions at typical and 13 at fast_hot, every one a -1 mV evaluation with the gates below VR (0.22 and 0.33 V at fast_hot), which came out the wrong way: the kick, and so the conversion offset, follows the gates' level, while the compensation is a fixed charge per edge. With 1.70 um the decision bench makes every decision at typical (2.93 ns) and fast_hot (1.74 ns) (signoff sim, extracted cells), and the level-3 scratch decks give -0.84, -0.95 and -1.67 mV at typical, fast_hot and slow_cold. The preamp now has 1.70 um kick capacitors, and its drawing passes DRC and LVS. Nulling the offset at every gate level needs a compensation that follows the gates' level, or plates isolated from their sources for the nanosecond of a decision; neither is built.
 
 **Hold droop at fast_hot with the wide plate switches.** The same rehearsal's hold_droop bench at fast_hot gave 13.4 mV at VH = 0 and -16.7 mV at VH = VDD with the input held, 17.8 mV with a full-scale step, 0.29 mV at mid-supply (1.02 mV at typical, 0.75 at slow_cold): VH is pulled towards VDAC near mid-supply through the off plate switches of both shifters, 4u NMOS and 8u PMOS since the plates had to settle at slow_cold. This is the first whole run of the bench since the switches were widened; the earlier 5.55 mV was with the narrow switches. Narrow switches with boosted gates, or a T-switch with its middle node held at the plate, would be needed; neither is built.
+
+## Limits still open after the second cut, with their attempts
+
+Each limit below stays in signoff/pending with its best figure (sign-off rehearsal of 25 December from commit 5af004a, extracted comparator cells, TRIM 1 fixed, unless named). The attempts are the notes above.
+
+| Limit | Best figure | Attempts recorded | Lever left |
+|---|---|---|---|
+| residual_offset (0.6 mV) | 1.34 to 2.03 mV over the mismatch samples, 1.78 mV without | 1. kick compensation sized for the first cut (1.15 to 1.55 um); 2. 1.85 um for the wide plate switches; 3. 1.50 and 1.70 um for the 400 fF shifter capacitors | the production trim's smaller step, and a compensation that follows the gates' level |
+| loop_startup (0.6 mV) | 1.09 to 1.82 mV | as residual_offset | as residual_offset |
+| loop_stability (1 LSB) | 0.75 to 1.50 LSB, 1.54 over the samples | 1. forced updates that measure the body sensitivity without a stray packet (this cut) | the trim's step; the bodies' wander over two to three steps is not isolated |
+| comparator_noise (0.3 mV) | 0.352 mV at fast_hot | 1. shifter capacitors of 400 fF (reset share 0.199 mV at fast_hot) | a longer integration at the fast corner |
+| hold_droop (0.12 mV, project row) | 17.8 mV at fast_hot | 1. sampling switch narrowed to 2 um; 2. T-switch with its VH-side gate kicked below VH; 3. T-switch with a late gate for the input side | narrow plate switches with boosted gates |
+| step_recovery (1.5 LSB, project row) | 15 LSB at slow_cold | none yet aimed at the cause: slow_cold reads 1023 and 1008 at 0.96 VDD | find why the upper codes fail at slow_cold |
+| decision_input (0.1 mV, project row) | 0.455 to 1.19 mV | 1. a third pass that reads VH with the right inputs (not kept) | a preamp tail held at a defined level in reset |
+| loop_gate_level (5 mV, project row) | 5.64 mV at slow_cold, 9.29 mV over the samples | 1. gate reset released in two steps (release injection) | smaller release charge on G |
+| hold_settling (0.6 mV) | met at the three corners (0.563 mV at fast_hot); 0.603 and 0.656 mV at the two fast crossings | 1. gate reset off below VSS (F7); 2. shifter capacitors of 400 fF | |
+| simulation_time (45 minutes) | 90 minutes (24 December) | 1. 0.5 ns step cap; 2. decision cases as separate decks; 3. reltol 2e-4 in offset_loop; 4. core slots shared by count; 5. comparator configuration first | fewer loop updates from a settled start, and the converter benches' solver |
 
 ## Layout
 

@@ -24,6 +24,8 @@ The run of 23 December, with inputs 4 LSB from each nominal edge, crossed only t
 
 The decision bench run outside signoff with the comparator's schematic cells, which since the drawing carry no wire-load estimates. Run of 24 December: 4.68 ns at typical with no missed decision; at slow_cold 17 of 72 decisions and at fast_hot 2 of 72 were not made within the 8.9 ns high phase (the figure then reads 8.93 ns). Gate level error 5.29, 16.6 and 6.83 mV, input error 0.20, 0.27 and 0.33 mV. The fast_hot misses were not looked into in this session; the extracted comparator makes every decision there.
 
+Run of 25 December from commit 5af004a (400 and 137 fF shifter capacitors, 1.70 um kick capacitors): 2.00, 4.20 and 1.18 ns at typical, slow_cold and fast_hot with no missed decision; gate level error 1.50, 0.54 and 3.05 mV, input error 0.34, 0.96 and 0.54 mV. The schematic cells carry no wiring, so they decide 0.9 to 1.7 ns sooner than the extracted ones (2.93, 5.91 and 1.74 ns).
+
 ## Gate hold at the deepest trial (`make gate-hold`)
 
 E = 960 is stored on the gates, and VDAC is held at the MSB trial for 45 ns at fast_hot while the comparator keeps evaluating.
@@ -67,3 +69,20 @@ Run of 24 December, schematic cells, level shifter with Cs = 400 fF, 50 searches
 | 10 | +7.224, +6.383, +5.788, +5.231, +4.545 | -0.839 |
 
 The gate levels reached were within 10 mV of the steps' aims. Slope over the draws: mean -0.37, sigma 0.35, worst -0.97 mV per 100 mV. Offset at VR: mean -0.64 mV, sigma 3.60 mV, worst -7.22 mV, which the loop cancels at the level it runs at. What it can't cancel is the change with gate level inside a conversion: with the worst draw's slope, plus or minus 0.15 V of gate swing moves the offset by about plus or minus 1.5 mV, 1.2 LSB. These figures are what the converter model takes for the comparator's offset against gate voltage; whether that keeps the SNDR row is for the model to show, and the pair has not been resized for it.
+
+## Corner crossings (`make crossings`)
+
+benches/crossings.py runs each block's shortest bench of the converter's configuration at the four corner crossings that the sign-off's three corners leave out: the sampler (hold_settling), the pump (its four rows), the noise estimate and the comparator's decision bench. The comparator's four drawn cells are extracted; the sampler, the pump and the other cells are schematics. Two crossings change the supply from the corner's own: every supply parameter of the deck is set, and the decision bench takes its supply from the header.
+
+Run of 25 December from commit 5af004a (kick capacitors of 1.70 um, shifter capacitors of 400 and 137 fF), 27 minutes of wall time on three cores beside the last part of a sign-off rehearsal:
+
+| Crossing | hold_settling (0.6 mV) | Pump: droop, TRIM 0, TRIM 7, ratio | comparator_noise (0.3 mV) | decision_time (7 ns) | Gate level error (5 mV) | Input error (0.1 mV) |
+|---|---|---|---|---|---|---|
+| ss MOS, 1.32 V, -40 C, wcs passives | 0.365 | 0.024 step, 0.060, 1.78 mV, 1.15 | 0.244 | 3.02 ns | 3.11 | 0.41 (miss) |
+| ff MOS, 1.08 V, 85 C, bcs passives | 0.603 (miss) | 0.068 step, 0.053, 1.48 mV, 1.18 | 0.349 (miss) | 2.58 ns | 0.41 | 0.48 (miss) |
+| ss MOS, 1.08 V, -40 C, bcs passives | 0.410 | 0.036 step, 0.055, 1.43 mV, 1.20 | 0.267 | 5.52 ns | 2.46 | 1.34 (miss) |
+| ff MOS, 1.32 V, 85 C, wcs passives | 0.656 (miss) | 0.032 step, 0.059, 1.77 mV, 1.17 | 0.329 (miss) | 1.88 ns | 1.13 | 0.57 (miss) |
+
+Every block works at every crossing: the comparator makes every decision and the pump keeps all four rows. The misses are those of the sign-off's corners, a little larger: hold_settling at both fast crossings (0.563 mV at fast_hot in the sign-off), the noise at both fast crossings (0.352 mV at fast_hot) and the decision bench's input error everywhere. They are listed under `crossings` in signoff/pending, not yet rows of the project's configuration, because the three corners' rows already fail for the same causes.
+
+The first run (24 December) ran the sampler, pump and noise decks of the two 1.08 V crossings at 1.32 V (design notes, "Crossings at the wrong supply"); its figures are superseded by this run.

@@ -38,7 +38,7 @@ XSHN vh vdac 0 grst vr gn vdd 0 level_shifter
 .control
 set noaskquit
 save v(src) v(vin) v(vh) v(xsampler.gate)
-tran 0.1n 6030n uic
+tran 0.1n 6030n 0 0.5n uic
 
 let frame = 499.996e-9
 let first_fall = 101.428e-9

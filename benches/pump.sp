@@ -48,7 +48,7 @@ XPMP up dn en pre trim2 trim1 trim0 bp bn vdd 0 charge_pump
 .control
 set noaskquit
 save v(bp) v(bn)
-tran 0.1n 2260n uic
+tran 0.1n 2260n 0 0.5n uic
 
 * offset change per mV of BP - BN, from a preamp transient (gates 0.3 VDD, 2 mV and 10 mV
 * differences): 0.149 with both bodies at VDD up to 0.169 at VDD - 0.3 V, within 1% at every corner

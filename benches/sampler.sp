@@ -45,7 +45,7 @@ XADC vin clk l_sample l_d9 l_d8 l_d7 l_d6 l_d5 l_d4 l_d3 l_d2 l_d1 l_d0 l_dac_rs
 .control
 set noaskquit
 save v(vin) v(xadc.vh) v(src)
-tran 0.1n 1023n uic
+tran 0.1n 1023n 0 0.5n uic
 * end of each sampling window, at the m4 clock edge
 meas tran vh_rise find v(xadc.vh) at=237.19n
 meas tran vh_fall find v(xadc.vh) at=737.19n

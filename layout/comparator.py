@@ -787,8 +787,8 @@ def charge_pump():
     # Hold capacitors below, VSS plates stacked up to the rail. Each top plate rises on Metal3 beside
     # the rows, the BP one left of them and the BN one right, because the top row's Metal3 columns
     # fill the channel.
-    holds = [(name, c) for name, c in capacitors.items() if c[2] >= 20.0]
-    trims = [(name, c) for name, c in capacitors.items() if c[2] < 20.0]
+    holds = [(name, c) for name, c in capacitors.items() if name.upper().startswith("XHOLD")]
+    trims = [(name, c) for name, c in capacitors.items() if not name.upper().startswith("XHOLD")]
     mim_top = rail[0] - 2.0
     rise = [bank.x0 - 2.0, right + 0.5]
     for number, (name, (top_net, bottom_net, side)) in enumerate(holds):

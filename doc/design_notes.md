@@ -207,6 +207,10 @@ Each "offset after the last update" carries the loop's TRIM 1 dither, about plus
 
 **Pump steps halved by larger body capacitors (loop stability, attempt 3).** Each body now holds 6.3 pF (65 um MIM) instead of 2.91 pF, with its step capacitor scaled to 1.04 pF so that the release still drops the bodies by 0.14 VDD, and every packet shrinks by the same 2.18. The raise paths alone then filled the bodies to only 0.86 V of 1.08 V in the 60 ns of CP_PRE at slow_cold, so each body got its own fill stack, two 6 um PMOS whose middle node is held at VSS outside CP_PRE. The pump bench (schematic) gives 0.022 to 0.028 mV at TRIM 0, 0.67 (slow_cold) to 0.84 mV (fast_hot) at TRIM 7 and a ratio of 1.06 to 1.09, with a droop of 0.029 to 0.042 steps. Scratch offset-loop decks at TRIM 1 on the extracted comparator then dither by 1.37 to 1.66 mV of BP - BN a step, and the peak-to-peak offset over the last 16 updates is 0.72 LSB at fast_hot level 0 (with one slip), 0.38 LSB at typical level 3 and 0.34 LSB at slow_cold level 3. The residual offset there is 0.80, 1.26 and 1.27 mV, now mostly the conversion offset (about -1.05 mV at typical and -1.09 mV at slow_cold, level 3). The pump's area grows by about 4700 um2.
 
+**Gate level in the offset loop (attempts 2 and 3).** Scratch offset-loop decks at levels 0 and 7 with 12 updates on the extracted comparator read 5.56, 1.88 and 3.12 mV of gate error at slow_cold, typical and fast_hot, close to the sign-off's figures. Split at level 0, the reset has not settled at the release by +2.89, +0.19 and -1.57 mV (VR alone +2.47, +0.55 and -0.62 mV, still recovering from the bench's uic start with a time constant of 40 to 60 ns), the release itself moves the gates by only +0.14, +0.48 and -0.20 mV, the first evaluation lifts both by 2.2 to 2.8 mV because the preamp's TAIL floats in reset (0.36 V before it, 0.56 V after), and VH sits 0.9 to 3.8 mV below its source from the evaluation kicks through the plate switches. The small release figure is the sum of two large parts: XMRG's channel charge and XMRV's pull G down by 3.4 to 5.9 mV, and the tie then dumps Y, still at 0.72 to 0.84 V, onto G by +3.9 to +5.7 mV. How that balance moves with mismatch probably sets the 9.29 mV over the samples, which was not run. Two cures of the tie's dump were tried. With XMYU gated by TIE (extracted netlist edited) Y reached only 0.6 V at slow_cold and XMRG's charge landed on G at fast_hot: 4.85, 0.31 and 6.72 mV. A 2.6 um MIM from TIED that kicks Y to about 0.3 VDD before the tie, with a weak XMYU and XMRV opened last, was drawn and passed DRC and LVS, and read 3.20, 1.26 and 1.87 mV. From a settled start, however, its release moved the gates by -1.86, +0.66 and +1.78 mV against +0.04, +0.50 and -0.14 mV for the present cell, so its better figure came from how its new nodes started, not from less charge, and it was not kept. A quarter-area XMRG (0.3u/0.5u) halves its charge but leaves the tie's dump, because about 5 fF of Y's wiring dominates Y. The levers left are the preamp's tail in reset and a bench that releases the resets with VR settled from its operating point.
+
+**Hold droop is the sampler's first.** Sizing runs of a scratch hold_droop deck at fast_hot (schematic cells, ideal gate levels, not cures) gave 18.4 mV for the present design, 4.5 to 5.1 mV with the plate switches' off gates 0.15 to 0.40 V beyond the rails, 8.1 mV with quarter-width plate switches, 3.3 mV with both, and 3.96 mV for the sampler alone without the shifters. The row's 0.12 mV therefore needs the sampler's own leakage cured before boosted narrow plate switches can help.
+
 ## Limits still open after the second cut, with their attempts
 
 Each limit below stays in signoff/pending with its best figure (sign-off rehearsal of 25 December from commit 5af004a, extracted comparator cells, TRIM 1 fixed, unless named). The attempts are the notes above.

@@ -211,6 +211,8 @@ Each "offset after the last update" carries the loop's TRIM 1 dither, about plus
 
 **Hold droop is the sampler's first.** Sizing runs of a scratch hold_droop deck at fast_hot (schematic cells, ideal gate levels, not cures) gave 18.4 mV for the present design, 4.5 to 5.1 mV with the plate switches' off gates 0.15 to 0.40 V beyond the rails, 8.1 mV with quarter-width plate switches, 3.3 mV with both, and 3.96 mV for the sampler alone without the shifters. The row's 0.12 mV therefore needs the sampler's own leakage cured before boosted narrow plate switches can help.
 
+**Comparator noise, attempts 2 to 4, and the preamp's tail in reset (not kept).** Scratch decks on the extracted preamp (new devices without their wiring) tried to lengthen the fast corner's integration. NMOS gate capacitors on each ramp (4u x 2u, 5u x 3u, 6u x 4u) gave 0.315, 0.297 and 0.282 mV at fast_hot, but they load the ramps at every corner: with 5u x 3u the slow_cold window grew from 2.38 to 3.72 ns and the decision case with the gates at 0.46 V was not made, and smaller ramp MIMs that restore slow_cold's window left fast_hot at 0.326 to 0.333 mV. A tail current that falls at the fast corner was bounded with an ideal tail bias first (scratch only): 0.30, 0.50 and 0.65 V gave windows of 1.42, 2.22 and 3.82 ns and 0.339, 0.324 and 0.310 mV, because the pair's gm falls with its current, so even the ideal bias misses the row and no real one was built. With 10u x 3u gate capacitors, a 9.6 um tail and doubled stop devices the noise was 0.2995, 0.260 and 0.2295 mV, but the 0.46 V case took 7.04 ns at slow_cold. A MIM behind an NMOS diode on each ramp (8u diode, 16 um MIM), which loads the ramp only above the threshold, gave 0.298, 0.267 and 0.243 mV with a slow_cold window of 2.56 ns, yet the tdamp_pd detectors trip near the same threshold at slow_cold, and the 0.46 V case took 8.31 ns. For decision_input, a VSS clamp on TAIL in reset kept VH within 0.02 mV after the first evaluation but made the tail start from 0 V, so a +1 mV and even a +2.5 mV case came out the wrong way. A 0.15u/2u keeper that holds TAIL in reset (2.1 to 3.3 uA) cut VH's move after the first evaluation from about 4 mV to under 0.11 mV, but it moved the kick balance: drawn with 1.15 um kick capacitors (DRC and LVS clean, noise unchanged) the decision bench missed 13 decisions at typical and 22 at fast_hot, all +1 mV with the gates at 0.22 to 0.41 V. None of these is kept. The input error that remains has two parts. At mid-supply the first evaluation sees VH about 0.7 mV above the level read 21 ns earlier, because the plus plate still settles through the shifter's switches (-1.7 to -2.2 mV in five slow_cold cases). The second evaluation carries 0.15 to 0.3 mV from the bench's DAC model, whose 2 kOhm DC path bleeds away the 15 mV that the gates' kick puts on VDAC, while the converter's DAC top plate floats in a conversion, so part of that share is the bench's and not the comparator's.
+
 ## Limits still open after the second cut, with their attempts
 
 Each limit below stays in signoff/pending with its best figure (sign-off rehearsal of 25 December from commit 5af004a, extracted comparator cells, TRIM 1 fixed, unless named). The attempts are the notes above.

@@ -27,16 +27,6 @@ XPREINVN precharge_b CP_PRE VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17
 XRELEASEP release precharge_b VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1 pF of step capacitors in a few ns, once per reset
 XRELEASEN release precharge_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* precharge fill
-* The raise paths alone fill 7.4 pF too slowly at slow_cold, so each body has its own fill stack.
-* Outside CP_PRE its middle node is held at VSS, so the body-side device sees its gate above its source.
-XFILLBP BP precharge_b bp_fill_mid VDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; about 1 kOhm for the stack at slow_cold
-XFILLFARBP bp_fill_mid precharge_b VDD VDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XFILLCLRBP bp_fill_mid precharge_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; sinks the far device's leakage
-XFILLBN BN precharge_b bn_fill_mid VDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XFILLFARBN bn_fill_mid precharge_b VDD VDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XFILLCLRBN bn_fill_mid precharge_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
 * window (CP_EN or CP_PRE)
 * Outside the window the raise islands are cleared to VSS, so no rail faces a body while it is held.
 XWINP1 window_m CP_EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; NOR2, series pair at twice the NMOS
@@ -133,8 +123,8 @@ XDNCLEARN1 dn_clear dn_pre_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.
 XDNCLEARN2 dn_clear window VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * BP hold
-XHOLDBP BP VSS cap_cmim w=65u l=65u ; 6.3 pF, sets the steps with the islands below, TRIM 1 under 0.5 mV at the input
-XSTEPBP BP release cap_cmim w=26.3u l=26.3u ; 1.04 pF, 0.14 of the body's capacitance
+XHOLDBP BP VSS cap_cmim w=44u l=44u ; 2.91 pF, sets the steps with the islands below
+XSTEPBP BP release cap_cmim w=17.8u l=17.8u ; 0.48 pF, 0.14 of the body's capacitance
 
 * Every path onto a body is a stack of two PMOS whose middle node floats while the body is held.
 * The far device sees the island at VSS and its own source below VDD, so it is off by more than
@@ -189,8 +179,8 @@ XRAISECAP2CBP bp_raise_cap2 VSS cap_cmim w=2.85u l=2.85u
 XRAISECAP2DBP bp_raise_cap2 VSS cap_cmim w=2.85u l=2.85u
 
 * BN hold
-XHOLDBN BN VSS cap_cmim w=65u l=65u
-XSTEPBN BN release cap_cmim w=26.3u l=26.3u
+XHOLDBN BN VSS cap_cmim w=44u l=44u
+XSTEPBN BN release cap_cmim w=17.8u l=17.8u
 
 * BN lowering, base
 XLOWERBASEBN BN dn_base_b bn_lower_base_mid VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u

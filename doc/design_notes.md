@@ -205,7 +205,7 @@ Each "offset after the last update" carries the loop's TRIM 1 dither, about plus
 
 **Loop ripple comes from slips between dither patterns.** A scratch offset-loop deck at fast_hot, level 0 (extracted cells, TRIM 1), shows BP - BN alternating by +3.55 and -3.61 to -3.72 mV, so the pattern drifts by about 0.03 mV an update until one update repeats its direction and the dither moves a whole step (updates 51 and 52). A 16-update window that holds such a slip reads two steps peak to peak, 1.94 mV or 1.5 LSB, and with eight levels and thirteen instances one window nearly always does. The same deck at TRIM 0 dithers by 0.34 mV of BP - BN, 0.05 LSB, with an offset after the last update of -0.30 mV and a worst of -0.36 mV over the last 16 updates. The row therefore needs a step of about 0.55 mV or less at the input, which TRIM 0 gives and TRIM 1 (0.9 mV) does not. The trim island's own parasitics set TRIM 1 at about fifteen times TRIM 0, and TRIM 0 alone may not settle a sample with 5 mV of pair offset within 48 updates (0.34 mV of BP - BN an update against up to 20 mV needed), so the production trim needs codes between the two.
 
-**Pump steps halved by larger body capacitors (loop stability, attempt 3).** Each body now holds 6.3 pF (65 um MIM) instead of 2.91 pF, with its step capacitor scaled to 1.04 pF so that the release still drops the bodies by 0.14 VDD, and every packet shrinks by the same 2.18. The raise paths alone then filled the bodies to only 0.86 V of 1.08 V in the 60 ns of CP_PRE at slow_cold, so each body got its own fill stack, two 6 um PMOS whose middle node is held at VSS outside CP_PRE. The pump bench (schematic) gives 0.022 to 0.028 mV at TRIM 0, 0.67 (slow_cold) to 0.84 mV (fast_hot) at TRIM 7 and a ratio of 1.06 to 1.09, with a droop of 0.029 to 0.042 steps. Scratch offset-loop decks at TRIM 1 on the extracted comparator then dither by 1.37 to 1.66 mV of BP - BN a step, and the peak-to-peak offset over the last 16 updates is 0.72 LSB at fast_hot level 0 (with one slip), 0.38 LSB at typical level 3 and 0.34 LSB at slow_cold level 3. The residual offset there is 0.80, 1.26 and 1.27 mV, now mostly the conversion offset (about -1.05 mV at typical and -1.09 mV at slow_cold, level 3). The pump's area grows by about 4700 um2.
+**Pump steps halved by larger body capacitors (loop stability, attempt 3, not kept).** Each body now holds 6.3 pF (65 um MIM) instead of 2.91 pF, with its step capacitor scaled to 1.04 pF so that the release still drops the bodies by 0.14 VDD, and every packet shrinks by the same 2.18. The raise paths alone then filled the bodies to only 0.86 V of 1.08 V in the 60 ns of CP_PRE at slow_cold, so each body got its own fill stack, two 6 um PMOS whose middle node is held at VSS outside CP_PRE. The pump bench (schematic) gives 0.022 to 0.028 mV at TRIM 0, 0.67 (slow_cold) to 0.84 mV (fast_hot) at TRIM 7 and a ratio of 1.06 to 1.09, with a droop of 0.029 to 0.042 steps. Scratch offset-loop decks at TRIM 1 on the extracted comparator then dither by 1.37 to 1.66 mV of BP - BN a step, and the peak-to-peak offset over the last 16 updates is 0.72 LSB at fast_hot level 0 (with one slip), 0.38 LSB at typical level 3 and 0.34 LSB at slow_cold level 3. The residual offset there is 0.80, 1.26 and 1.27 mV, now mostly the conversion offset (about -1.05 mV at typical and -1.09 mV at slow_cold, level 3). The pump's area grows by about 4700 um2. The same pump, however, turned one decision of the comparator configuration's bench at slow_cold (extracted cells, signoff sim, 25 December): case 33, VH at mid-supply with the gates 137 mV below VR, made no decision in its -1 mV evaluation (8.93 ns), which the old pump's run made in 4.54 ns. Kick capacitors of 1.80 um did not recover it. The bench lets the loop settle for 24 updates and takes the bodies from the last one, so it holds one state of the loop's dither. With the old pump that was the low state, -0.2 mV of BP - BN against a dither between about -0.2 and +3.1 mV, and with the new one the high state, 2.59 mV against 1.2 to 2.6 mV (a scratch copy of the settle deck run to 1 us). The case's -1 mV evaluation also reaches only +0.58 to +0.62 mV at the plates (decision_input). The old pump's pass therefore came from the favourable dither state, and the row is marginal at slow_cold in either pump. The larger bodies are not kept, so that decision_time holds as measured, and the decision bench's dependence on the dither state is listed in signoff/pending.
 
 **Gate level in the offset loop (attempts 2 and 3).** Scratch offset-loop decks at levels 0 and 7 with 12 updates on the extracted comparator read 5.56, 1.88 and 3.12 mV of gate error at slow_cold, typical and fast_hot, close to the sign-off's figures. Split at level 0, the reset has not settled at the release by +2.89, +0.19 and -1.57 mV (VR alone +2.47, +0.55 and -0.62 mV, still recovering from the bench's uic start with a time constant of 40 to 60 ns), the release itself moves the gates by only +0.14, +0.48 and -0.20 mV, the first evaluation lifts both by 2.2 to 2.8 mV because the preamp's TAIL floats in reset (0.36 V before it, 0.56 V after), and VH sits 0.9 to 3.8 mV below its source from the evaluation kicks through the plate switches. The small release figure is the sum of two large parts: XMRG's channel charge and XMRV's pull G down by 3.4 to 5.9 mV, and the tie then dumps Y, still at 0.72 to 0.84 V, onto G by +3.9 to +5.7 mV. How that balance moves with mismatch probably sets the 9.29 mV over the samples, which was not run. Two cures of the tie's dump were tried. With XMYU gated by TIE (extracted netlist edited) Y reached only 0.6 V at slow_cold and XMRG's charge landed on G at fast_hot: 4.85, 0.31 and 6.72 mV. A 2.6 um MIM from TIED that kicks Y to about 0.3 VDD before the tie, with a weak XMYU and XMRV opened last, was drawn and passed DRC and LVS, and read 3.20, 1.26 and 1.87 mV. From a settled start, however, its release moved the gates by -1.86, +0.66 and +1.78 mV against +0.04, +0.50 and -0.14 mV for the present cell, so its better figure came from how its new nodes started, not from less charge, and it was not kept. A quarter-area XMRG (0.3u/0.5u) halves its charge but leaves the tie's dump, because about 5 fF of Y's wiring dominates Y. The levers left are the preamp's tail in reset and a bench that releases the resets with VR settled from its operating point.
 

@@ -465,11 +465,27 @@ def top_plate_tab(d, x, y, left, right, y_low, y_high):
     d.box("topmetal1", left, min(y - 0.82, y_low), right, max(y + 0.82, y_high))
 
 
+def resistor_units(cell):
+    """Width and length in um of a cell's rhigh units, which must all be alike."""
+    sizes = set()
+    for line in (ROOT / f"cells/{cell}.spice").read_text().splitlines():
+        words = line.split(";")[0].split()
+        if len(words) > 4 and words[0][0] in "xX" and words[4] == "rhigh":
+            values = dict(word.split("=") for word in words[5:] if "=" in word)
+            sizes.add((float(values["w"].rstrip("u")), float(values["l"].rstrip("u"))))
+    if len(sizes) != 1:
+        sys.exit(f"{cell}: the drawing expects one rhigh size, found {sorted(sizes)}")
+    return sizes.pop()
+
+
 def vr_divider():
     d = Drawing("vr_divider")
-    pitch = 2.0
+    width, length = resistor_units("vr_divider")
+    if length != 3.0:
+        sys.exit(f"vr_divider: the head positions are drawn for 3 um units, not {length:g} um")
+    pitch = width + 1.0
     order = ["XRT1", "XRT2", "XRT3", "XRT4", "XRT5", "XRT6", "XRT7", "XRB1", "XRB2", "XRB3"]
-    unit = make_pcell("rhigh", w="1u", l="3u", b="0")
+    unit = make_pcell("rhigh", w=f"{width:g}u", l=f"{length:g}u", b="0")
     for n in range(len(order)):
         d.place(unit, n * pitch, 0)
 
@@ -477,24 +493,24 @@ def vr_divider():
     bottom_head, top_head = (-0.41, -0.15), (3.15, 3.41)
     for n in range(len(order) - 1):
         y0, y1 = top_head if n % 2 == 0 else bottom_head
-        d.box("metal1", n * pitch + 0.02, y0, (n + 1) * pitch + 0.98, y1)
+        d.box("metal1", n * pitch + 0.02, y0, (n + 1) * pitch + width - 0.02, y1)
 
     # substrate ties and VSS rail, MIM bottom plate tied down to it
+    side = 18.0
+    mim_x, mim_y = (len(order) - 1) * pitch + width + 4.0, -1.2
     rail = (-1.7, -1.2)
-    right = 42.0
+    right = mim_x + side + 1.0
     d.place(make_pcell("ptap1", w=f"{right:g}u", l="0.3u"), 0, -1.6)
     d.box("metal1", -0.2, rail[0], right + 0.2, rail[1])
     last = (len(order) - 1) * pitch
     d.box("metal1", last + 0.3, rail[1] - 0.05, last + 0.7, bottom_head[0] + 0.05)
 
-    side = 18.0
-    mim_x, mim_y = 23.0, -1.2
     plate, _ = mim(d, side, mim_x, mim_y)
     for x in (plate[0] + 1.0, (plate[0] + plate[2]) / 2, plate[2] - 1.0):
         d.stack(0, 4, x, sum(rail) / 2, pad=0.4)
 
     # VR from the RT7 and RB1 heads to the top plate on Metal2
-    vr_x = 6 * pitch + 1.5
+    vr_x = 6 * pitch + width + 0.5
     vr_y = sum(top_head) / 2
     tab_x = mim_x - 0.94 - 0.27
     d.via(0, vr_x, vr_y, vertical=(False, False))

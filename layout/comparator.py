@@ -784,8 +784,8 @@ PUMP_HALF = ["XRAISETRIMCLRBP", "VSS",
              ("raise_cap2",), "XRAISESEL2BP", ("raise_cap1",), "XRAISESEL1BP", ("raise_cap0",), "XRAISESEL0BP",
              ("raise_trim",), "XRAISETRIMSETBP", "XRAISETRIMFARBP", "XRAISETRIMBP", "XFILLFARBP", "XFILLBP",
              "XLOWERTRIMBP", "XLOWERTRIMFARBP", "XLOWERSELP0BP", "XLOWERSELP1BP", "XLOWERSELP2BP",
-             ("raise_base",), "XRAISEBASESETBP", "XRAISEBASEFARBP", "XRAISEBASEBP", "XLOWERBASEBP", "XLOWERBASEFARBP",
-             "XLOWERBASECLRBP", "XRAISEBASECLRBP", ("lower_cap2",), "XLOWERSELN2BP", ("lower_cap1",), "XLOWERSELN1BP",
+             "XRAISEBASESETBP", "XRAISEBASEFARBP", "XRAISEBASEBP", "XLOWERBASEBP", "XLOWERBASEFARBP",
+             "XLOWERBASECLRBP", ("raise_base",), "XRAISEBASECLRBP", ("lower_cap2",), "XLOWERSELN2BP", ("lower_cap1",), "XLOWERSELN1BP",
              ("lower_cap0",), "XLOWERSELN0BP", "XLOWERTRIMCLRBP"]
 # bottom-row clears of the fill stacks, each under the top-row device named
 PUMP_CLEARS = [("XFILLCLRBP", "XFILLFARBP")]
@@ -892,18 +892,19 @@ def charge_pump():
         high = after.x + min(x for x, _, _ in after.local_pins)
         riser_x[f"bp_{net}"] = (low + high) / 2
         riser_x[f"bn_{net}"] = 2 * centre - (low + high) / 2
-    riser_x |= {"BP": bank.x0 - 2.7, "BN": right + 1.2, "release": right + 1.9, "VSS": right + 2.6}
+    riser_x |= {"BP": start - GROUP_GAP / 2, "BN": 2 * centre - start + GROUP_GAP / 2, "release": right + 1.9,
+                "VSS": right + 2.6}
 
-    # Hold capacitors below, VSS plates stacked up to the rail. Each top plate rises on Metal3 beside
-    # the rows, the BP one left of them and the BN one right.
+    # Hold capacitors below, side by side about the centre, VSS plates stacked up to the rail. Each
+    # top plate rises on Metal3 just outside its own half, so BP and BN get tracks of equal length.
     holds = [(name, c) for name, c in capacitors.items() if name.upper().startswith("XHOLD")]
     mim_top = rail[0] - 2.0
-    rise = [bank.x0 - 2.0, right + 0.5]
-    for number, (name, (top_net, bottom_net, side)) in enumerate(holds):
+    for name, (top_net, bottom_net, side) in holds:
         if bottom_net != "VSS":
             sys.exit(f"charge_pump: {name} must have its bottom plate on VSS")
-        tab_x = rise[number % 2]
-        x = tab_x - 0.92 if number % 2 == 0 else tab_x + 0.92 - side
+        number = 0 if top_net == "BP" else 1
+        tab_x = riser_x[top_net]
+        x = centre - 1.0 - side if number == 0 else centre + 1.0
         plate, top = mim(d, side, x, mim_top - side)
         tab_y = mim_top + 1.21
         top_plate_tab(d, tab_x, tab_y, tab_x, tab_x, mim_top - 1.0, tab_y)

@@ -790,9 +790,10 @@ PUMP_HALF = ["XRAISETRIMCLRBP", "VSS",
 # bottom-row clears of the fill stacks, each under the top-row device named
 PUMP_CLEARS = [("XFILLCLRBP", "XFILLFARBP")]
 # island nets on the tracks nearest the top row, the lowering base island nearest
-PUMP_NEAR = ["raise_cap2", "raise_cap1", "raise_cap0", "raise_trim", "raise_trim_mid", "lower_cap2", "lower_cap1",
-             "lower_cap0", "lower_trim_mid", "lower_trim", "raise_base_mid", "raise_base", "lower_base_mid",
-             "lower_base"]
+PUMP_NEAR = ["raise_cap2", "raise_cap1", "raise_cap0", "raise_trim", "lower_cap2", "lower_cap1", "lower_cap0",
+             "lower_trim", "raise_base", "lower_base"]
+# middle nodes of the transfer stacks, strapped on Metal2 above their own two devices
+PUMP_STRAPPED = ["lower_base_mid", "raise_base_mid", "lower_trim_mid", "raise_trim_mid"]
 # island capacitors from the centre outwards, by the net of their top plate
 PUMP_CAPS = ["lower_cap0", "raise_base", "lower_cap1", "lower_cap2", "raise_trim", "raise_cap0", "raise_cap1",
              "raise_cap2"]
@@ -828,7 +829,8 @@ def charge_pump():
     logic_bottom = mos_items(devices, ordered(devices, [], "nmos", leave=islands))
     logic_top = mos_items(devices, ordered(devices, [], "pmos", leave=islands))
     last = [f"{side}_{net}" for net in PUMP_NEAR for side in ("bp", "bn")]
-    bank = Bank(d, logic_bottom, logic_top, last=last, hug=True)
+    strapped = [f"{side}_{net}" for net in PUMP_STRAPPED for side in ("bp", "bn")]
+    bank = Bank(d, logic_bottom, logic_top, last=last, hug=True, local=strapped)
     start = max(bank.layout_row(logic_bottom)[1], bank.layout_row(logic_top)[1]) + GROUP_GAP
 
     # BP half, with room for its risers
@@ -877,6 +879,19 @@ def charge_pump():
             sys.exit(f"charge_pump: {twin.mos.name} is {twin.x - mirror_x(item):.3f} um off the mirror of {item.mos.name}")
 
     bank.label_ports([p for p in ports if p not in ("VDD", "VSS")])
+
+    # Each stack's middle node joins its two strips on the rail side. A track would give it a few fF,
+    # which the first transfers after power-up fill from the bodies.
+    for net in strapped:
+        pins = [(item, item.x + x) for item in bank.top if isinstance(item, Item)
+                for x, pin, kind in item.local_pins if pin == net and kind == "sd"]
+        if len(pins) != 2:
+            sys.exit(f"charge_pump: {net} is on {len(pins)} strips, expected two")
+        strap_y = max(item.y + item.active[3] for item, _ in pins) + 0.35
+        for item, x in pins:
+            d.box("metal1", x - COLUMN / 2, item.y + (item.active[1] + item.active[3]) / 2, x + COLUMN / 2, strap_y)
+            d.via(0, x, strap_y, vertical=(True, False))
+        d.box("metal2", pins[0][1] - 0.15, strap_y - TRACK_WIDTH / 2, pins[1][1] + 0.15, strap_y + TRACK_WIDTH / 2)
     right = max(i.x + i.width for i in bank.bottom + bank.top if isinstance(i, Item))
     rail = bank.rail_y["VSS"]
     top_rail = bank.rail_y["VDD"]

@@ -907,7 +907,7 @@ def charge_pump():
         high = after.x + min(x for x, _, _ in after.local_pins)
         riser_x[f"bp_{net}"] = (low + high) / 2
         riser_x[f"bn_{net}"] = 2 * centre - (low + high) / 2
-    riser_x |= {"BP": start - GROUP_GAP / 2, "BN": 2 * centre - start + GROUP_GAP / 2, "release": right + 1.9,
+    riser_x |= {"BP": start - GROUP_GAP / 2, "BN": 2 * centre - start + GROUP_GAP / 2, "release": bank.x0 - 1.0,
                 "VSS": right + 2.6}
 
     # Hold capacitors below, side by side about the centre, VSS plates stacked up to the rail. Each
@@ -960,7 +960,7 @@ def charge_pump():
     # step capacitors in a row above them
     steps = [c for name, c in capacitors.items() if name.upper().startswith("XSTEP")]
     row_y = mim_y + max(c[0] for c in caps) + 0.6 + 1.5
-    step_lanes = {"BP": row_y, "BN": row_y, "release": row_y + 0.7}
+    step_lanes = {"BP": row_y, "BN": row_y, "release": row_y + 1.2}
     step_y = row_y + 0.7 + 2.5
     step_caps = []
     for top_net, bottom_net, side in steps:
@@ -973,6 +973,11 @@ def charge_pump():
     risers(d, bank, riser_x, lane_y)
     draw_lanes(d, lane_y, ends, riser_x)
     draw_lanes(d, step_lanes, step_ends, riser_x)
+
+    # The release lane runs on over the BN lane as far as it does over the BP lane. A release edge
+    # then moves both bodies alike.
+    y = step_lanes["release"]
+    d.box("metal4", min(step_ends["release"]) - 0.15, y - 0.11, riser_x["BN"] + 0.15, y + 0.11)
     return d.write()
 
 

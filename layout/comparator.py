@@ -943,14 +943,16 @@ def charge_pump():
 
     # island capacitors above their own devices, from the centre outwards, BN mirrored
     lane_y = {"VSS": top_rail[1] + 1.0}
-    for n, net in enumerate(PUMP_CAPS):
+    for n, net in enumerate(reversed(PUMP_CAPS)):
         lane_y[f"bp_{net}"] = lane_y[f"bn_{net}"] = top_rail[1] + 2.0 + LANE_PITCH * n
     mim_y = top_rail[1] + 2.0 + LANE_PITCH * len(PUMP_CAPS) + 2.2
+    # Each MIM's tab goes over its own riser where the row has room, which leaves no lane on the
+    # nets nearest the centre.
     caps, x = [], centre - 1.65
     for net in PUMP_CAPS:
         for name, (top_net, bottom_net, side) in capacitors.items():
             if top_net == f"bp_{net}":
-                x -= side
+                x = min(x - side, riser_x[top_net] - 0.92)
                 caps += [(side, x, top_net, bottom_net, False),
                          (side, 2 * centre - x - side, f"bn_{net}", bottom_net, True)]
                 x -= 3.3
@@ -973,6 +975,9 @@ def charge_pump():
     risers(d, bank, riser_x, lane_y)
     draw_lanes(d, lane_y, ends, riser_x)
     draw_lanes(d, step_lanes, step_ends, riser_x)
+    for net, xs in ends.items():
+        if max(xs + [riser_x[net]]) - min(xs + [riser_x[net]]) < 0.5:
+            d.box("metal4", riser_x[net] - 0.4, lane_y[net] - 0.11, riser_x[net] + 0.4, lane_y[net] + 0.11)
 
     # The release lane runs on over the BN lane as far as it does over the BP lane. A release edge
     # then moves both bodies alike.

@@ -791,9 +791,11 @@ PUMP_HALF = ["XRAISETRIMCLRBP", "VSS",
 PUMP_CLEARS = [("XFILLCLRBP", "XFILLFARBP")]
 # island nets on the tracks nearest the top row, the lowering base island nearest
 PUMP_NEAR = ["raise_cap2", "raise_cap1", "raise_cap0", "raise_trim", "lower_cap2", "lower_cap1", "lower_cap0",
-             "lower_trim", "raise_base", "lower_base"]
-# middle nodes of the transfer stacks, strapped on Metal2 above their own two devices
-PUMP_STRAPPED = ["lower_base_mid", "raise_base_mid", "lower_trim_mid", "raise_trim_mid"]
+             "lower_trim"]
+# Nets strapped on Metal2 just above their own devices, and the strap's height above them: the
+# middle nodes of the transfer stacks and the two base islands, which set the TRIM 0 step.
+PUMP_STRAPPED = {"lower_base_mid": 0.35, "raise_base_mid": 0.35, "lower_trim_mid": 0.35, "raise_trim_mid": 0.35,
+                 "lower_base": 0.9, "raise_base": 1.45}
 # island capacitors from the centre outwards, by the net of their top plate
 PUMP_CAPS = ["lower_cap0", "raise_base", "lower_cap1", "lower_cap2", "raise_trim", "raise_cap0", "raise_cap1",
              "raise_cap2"]
@@ -829,7 +831,7 @@ def charge_pump():
     logic_bottom = mos_items(devices, ordered(devices, [], "nmos", leave=islands))
     logic_top = mos_items(devices, ordered(devices, [], "pmos", leave=islands))
     last = [f"{side}_{net}" for net in PUMP_NEAR for side in ("bp", "bn")]
-    strapped = [f"{side}_{net}" for net in PUMP_STRAPPED for side in ("bp", "bn")]
+    strapped = {f"{side}_{net}": height for net, height in PUMP_STRAPPED.items() for side in ("bp", "bn")}
     bank = Bank(d, logic_bottom, logic_top, last=last, hug=True, local=strapped)
     start = max(bank.layout_row(logic_bottom)[1], bank.layout_row(logic_top)[1]) + GROUP_GAP
 
@@ -880,18 +882,20 @@ def charge_pump():
 
     bank.label_ports([p for p in ports if p not in ("VDD", "VSS")])
 
-    # Each stack's middle node joins its two strips on the rail side. A track would give it a few fF,
+    # Strapped nets join their strips on the rail side. A track would give a middle node a few fF,
     # which the first transfers after power-up fill from the bodies.
-    for net in strapped:
+    strap_y = {}
+    for net, height in strapped.items():
         pins = [(item, item.x + x) for item in bank.top if isinstance(item, Item)
                 for x, pin, kind in item.local_pins if pin == net and kind == "sd"]
-        if len(pins) != 2:
-            sys.exit(f"charge_pump: {net} is on {len(pins)} strips, expected two")
-        strap_y = max(item.y + item.active[3] for item, _ in pins) + 0.35
+        if len(pins) < 2:
+            sys.exit(f"charge_pump: {net} is on {len(pins)} strips, expected two or more")
+        y = strap_y[net] = max(item.y + item.active[3] for item, _ in pins) + height
         for item, x in pins:
-            d.box("metal1", x - COLUMN / 2, item.y + (item.active[1] + item.active[3]) / 2, x + COLUMN / 2, strap_y)
-            d.via(0, x, strap_y, vertical=(True, False))
-        d.box("metal2", pins[0][1] - 0.15, strap_y - TRACK_WIDTH / 2, pins[1][1] + 0.15, strap_y + TRACK_WIDTH / 2)
+            d.box("metal1", x - COLUMN / 2, item.y + (item.active[1] + item.active[3]) / 2, x + COLUMN / 2, y)
+            d.via(0, x, y, vertical=(True, False))
+        xs = [x for _, x in pins]
+        d.box("metal2", min(xs) - 0.15, y - TRACK_WIDTH / 2, max(xs) + 0.15, y + TRACK_WIDTH / 2)
     right = max(i.x + i.width for i in bank.bottom + bank.top if isinstance(i, Item))
     rail = bank.rail_y["VSS"]
     top_rail = bank.rail_y["VDD"]
@@ -972,7 +976,12 @@ def charge_pump():
     cover_tabs(d, step_caps, step_y)
 
     lane_y |= step_lanes
-    risers(d, bank, riser_x, lane_y)
+    risers(d, bank, {net: x for net, x in riser_x.items() if net not in strapped}, lane_y)
+    for net in strapped.keys() & riser_x.keys():
+        x, y = riser_x[net], strap_y[net]
+        d.via(1, x, y, vertical=(False, True))
+        d.box("metal3", x - 0.11, y, x + 0.11, lane_y[net])
+        d.via(2, x, lane_y[net], vertical=(True, False))
     draw_lanes(d, lane_y, ends, riser_x)
     draw_lanes(d, step_lanes, step_ends, riser_x)
     for net, xs in ends.items():

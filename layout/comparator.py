@@ -785,11 +785,11 @@ PUMP_HALF = ["XRAISETRIMCLRBP", "VSS",
              ("raise_trim",), "XRAISETRIMSETBP", "XRAISETRIMFARBP", "XRAISETRIMBP", "XFILLFARBP", "XFILLBP",
              "XLOWERTRIMBP", "XLOWERTRIMFARBP", "XLOWERSELP0BP", "XLOWERSELP1BP", "XLOWERSELP2BP",
              "XRAISEBASESETBP", "XRAISEBASEFARBP", "XRAISEBASEBP", "XLOWERBASEBP", "XLOWERBASEFARBP",
-             "XLOWERBASECLRBP", ("raise_base",), "XRAISEBASECLRBP", ("lower_cap2",), "XLOWERSELN2BP", ("lower_cap1",), "XLOWERSELN1BP",
-             ("lower_cap0",), "XLOWERSELN0BP", "XLOWERTRIMCLRBP"]
+             "XLOWERBASECLRBP", ("raise_base",), "XRAISEBASECLRBP", ("lower_cap2",), "XLOWERSELN2BP",
+             ("lower_cap1",), "XLOWERSELN1BP", ("lower_cap0",), "XLOWERSELN0BP", "XLOWERTRIMCLRBP"]
 # bottom-row clears of the fill stacks, each under the top-row device named
 PUMP_CLEARS = [("XFILLCLRBP", "XFILLFARBP")]
-# island nets on the tracks nearest the top row, the lowering base island nearest
+# island nets on the tracks nearest the top row, the lowering trim island nearest
 PUMP_NEAR = ["raise_cap2", "raise_cap1", "raise_cap0", "raise_trim", "lower_cap2", "lower_cap1", "lower_cap0",
              "lower_trim"]
 # Nets strapped on Metal2 just above their own devices, and the strap's height above them: the
@@ -817,8 +817,9 @@ def cover_tabs(d, caps, mim_y):
 
 def charge_pump():
     """Every island sits in the top row with its devices side by side and its capacitors straight
-    above, on tracks next to the row, so that the lowering islands carry little more than their
-    junctions. The BN half mirrors the BP half about the centre, and the logic lies to the left."""
+    above. The base islands and the stacks' middle nodes are strapped just above their devices, the
+    trim islands use the tracks next to the row. The BN half mirrors the BP half about the centre,
+    and the logic lies to the left."""
     devices, capacitors, ports = read_subcircuit("charge_pump")
     d = Drawing("charge_pump")
 
@@ -935,7 +936,7 @@ def charge_pump():
               max(high, tab_x) + 0.15, track + TRACK_WIDTH / 2)
         d.box("metal3", tab_x - 0.11, tab_y, tab_x + 0.11, track)
         d.via(1, tab_x, track, vertical=(False, True))
-        strip_x = plate[2] - 2.0 if number % 2 == 0 else plate[0] + 2.0
+        strip_x = plate[2] - 2.0 if number == 0 else plate[0] + 2.0
         d.box("metal5", strip_x - 0.5, plate[3] - 0.1, strip_x + 0.5, sum(rail) / 2 + 0.3)
         d.stack(0, 4, strip_x, sum(rail) / 2, pad=0.4)
     d.box("metal1", bank.x0 - 0.2, rail[0], riser_x["VSS"] + 0.3, rail[1])

@@ -789,13 +789,14 @@ PUMP_HALF = ["XRAISETRIMCLRBP", "VSS",
              ("lower_cap1",), "XLOWERSELN1BP", ("lower_cap0",), "XLOWERSELN0BP", "XLOWERTRIMCLRBP"]
 # bottom-row clears of the fill stacks, each under the top-row device named
 PUMP_CLEARS = [("XFILLCLRBP", "XFILLFARBP")]
-# island nets on the tracks nearest the top row, the lowering trim island nearest
-PUMP_NEAR = ["raise_cap2", "raise_cap1", "raise_cap0", "raise_trim", "lower_cap2", "lower_cap1", "lower_cap0",
-             "lower_trim"]
+# raise trim nets on the tracks nearest the top row
+PUMP_NEAR = ["raise_cap2", "raise_cap1", "raise_cap0", "raise_trim"]
 # Nets strapped on Metal2 just above their own devices, and the strap's height above them: the
-# middle nodes of the transfer stacks and the two base islands, which set the TRIM 0 step.
+# middle nodes of the transfer stacks, the two base islands, which set the TRIM 0 step, and the
+# lowering trim islands, which set TRIM 1. The lowering trim devices are 0.2 um taller than the rest.
 PUMP_STRAPPED = {"lower_base_mid": 0.35, "raise_base_mid": 0.35, "lower_trim_mid": 0.35, "raise_trim_mid": 0.35,
-                 "lower_base": 0.9, "raise_base": 1.45}
+                 "lower_base": 0.9, "raise_base": 1.45, "lower_trim": 2.2, "lower_cap0": 3.4, "lower_cap1": 4.4,
+                 "lower_cap2": 5.4}
 # island capacitors from the centre outwards, by the net of their top plate
 PUMP_CAPS = ["lower_cap0", "raise_base", "lower_cap1", "lower_cap2", "raise_trim", "raise_cap0", "raise_cap1",
              "raise_cap2"]

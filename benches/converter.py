@@ -349,6 +349,27 @@ def settled_comparator(netlist_text, vdd, plate_v, instance="xcmp"):
     return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in points.items())
 
 
+def charged_bodies(netlist_text, bp, bn, instance="xcmp"):
+    """.ic points that start both bodies charged: the body nets and the internal node of every pump MIM on them.
+
+    The pump is read from the netlist when it holds the drawn cell, else from its schematic, so the
+    extracted MIMs are found whatever the extraction called them.
+    """
+    try:
+        lines = subcircuit_lines(netlist_text, "charge_pump")
+    except ValueError:
+        lines = subcircuit_lines((ROOT / "cells" / "charge_pump.spice").read_text(), "charge_pump")
+    levels = {"bp": bp, "bn": bn}
+    points = {f"{instance}.bp": bp, f"{instance}.bn": bn}
+    for line in lines:
+        words = line.split()
+        if len(words) >= 4 and words[3].lower() == "cap_cmim" and words[1].lower() in levels:
+            points[f"{instance}.xpmp.{words[0].lower()}.1"] = levels[words[1].lower()]
+    if len(points) < 4:
+        raise ValueError("charge_pump: no MIM on BP or BN")
+    return ".ic " + " ".join(f"v({node})={value}" for node, value in points.items())
+
+
 def bench_inputs(local_corner=None, folder=None):
     """signoff's inputs, or local ones for a make target."""
     if local_corner:

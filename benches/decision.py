@@ -62,8 +62,9 @@ def deck(title, inputs, params, control):
     # VR and the gates start settled (review F1): at slow_cold 65 ns of reset from 0 V left them 9 mV short
     start = converter.settled_comparator(Path(inputs["netlist"]).read_text(), inputs["vdd"],
                                          float(values["vex"]) * inputs["vdd"])
+    bodies = converter.charged_bodies(Path(inputs["netlist"]).read_text(), "{bp0}", "{bn0}")
     return "\n".join([f"* {title}", f".include {inputs['header']}", f".include {inputs['netlist']}", body,
-                      start, SOLVER, ".control", "set noaskquit", control, ".endc", ".end", ""])
+                      start, bodies, SOLVER, ".control", "set noaskquit", control, ".endc", ".end", ""])
 
 
 SETTLE_CONTROL = """tran 20p 512n 0 0.5n uic

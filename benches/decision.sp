@@ -8,7 +8,7 @@
 * corner and signoff runs its benches one after another.
 * VR, both gates and the MIMs on them start at their settled levels (an .ic line that
 * benches/decision.py adds), and 65 ns of gate reset holds them there. VH, the
-* bootstrap capacitor and the bodies start charged by .ic on the capacitors' own nodes, because a
+* bootstrap capacitor and the bodies (.ic from benches/decision.py) start charged on the capacitors' own nodes, because a
 * capacitor's internal node would otherwise hold them at 0 V. For each case a first pass up to the
 * second evaluation reads the held VH before each evaluation, so the second pass can place VDAC
 * exactly 1 mV either side of it.
@@ -60,7 +60,5 @@ XBD dec dec_out vdd 0 logic_buffer
 * charged hold, bootstrap and DAC
 .ic v(vh)={vhx*vdd} v(xsam.xhold.1)={vhx*vdd} v(vin)={vhx*vdd} v(xsam.boot_top)={vdd} v(xsam.xboot.1)={vdd}
 + v(vdac)={vex*vdd} v(xcdac.1)={vex*vdd} v(bot)={vex*vdd}
-+ v(xcmp.bp)={bp0} v(xcmp.xpmp.xholdbp.1)={bp0} v(xcmp.xpmp.xstepbp.1)={bp0}
-+ v(xcmp.bn)={bn0} v(xcmp.xpmp.xholdbn.1)={bn0} v(xcmp.xpmp.xstepbn.1)={bn0}
 
 .end

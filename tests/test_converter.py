@@ -131,6 +131,40 @@ def test_settled_start_refuses_a_mim_from_an_unknown_net():
         converter.settled_comparator(odd, 1.0, 0.25)
 
 
+PUMP_NETLIST = """.subckt charge_pump UP DN CP_EN CP_PRE TRIM2 TRIM1 TRIM0 BP BN VDD VSS
+X16 BN VSS cap_cmim l=65u w=65u
+X8 BN release cap_cmim l=26.3u w=26.3u
+X37 BP VSS cap_cmim l=65u w=65u
+X40 BP
++ release cap_cmim l=26.3u w=26.3u
+X4 bn_lower_cap2 VSS cap_cmim l=1.15u w=1.15u
+.ends charge_pump
+"""
+
+
+def test_charged_bodies_reach_every_extracted_body_mim():
+    line = converter.charged_bodies(PUMP_NETLIST, 0.93, 0.91)
+    values = dict(item[2:].rstrip(")").split(")=") for item in line.split()[1:])
+    assert float(values["xcmp.bp"]) == pytest.approx(0.93)
+    assert float(values["xcmp.xpmp.x37.1"]) == pytest.approx(0.93)
+    assert float(values["xcmp.xpmp.x40.1"]) == pytest.approx(0.93)
+    assert float(values["xcmp.xpmp.x16.1"]) == pytest.approx(0.91)
+    assert float(values["xcmp.xpmp.x8.1"]) == pytest.approx(0.91)
+    # a trim capacitor is not on a body
+    assert "xcmp.xpmp.x4.1" not in values
+
+
+def test_charged_bodies_fall_back_to_the_schematic_pump():
+    line = converter.charged_bodies(".subckt preamp A B\n.ends preamp\n", "{bp0}", "{bn0}")
+    assert "v(xcmp.xpmp.xholdbp.1)={bp0}" in line
+    assert "v(xcmp.xpmp.xstepbn.1)={bn0}" in line
+
+
+def test_charged_bodies_refuse_a_pump_without_body_mims():
+    with pytest.raises(ValueError):
+        converter.charged_bodies(PUMP_NETLIST.replace("cap_cmim", "res_rhigh"), 0.9, 0.9)
+
+
 def test_a_slot_is_taken_once_and_freed_on_close(tmp_path):
     first = converter.core_slot(2, tmp_path)
     second = converter.core_slot(2, tmp_path)

@@ -229,4 +229,25 @@ XRAISECAP2BBN bn_raise_cap2 VSS cap_cmim w=2.85u l=2.85u
 XRAISECAP2CBN bn_raise_cap2 VSS cap_cmim w=2.85u l=2.85u
 XRAISECAP2DBN bn_raise_cap2 VSS cap_cmim w=2.85u l=2.85u
 
+* wire loads (estimate)
+XWIREBP BP VSS cparasitic c=5f
+XWIREBPLOWERBASE bp_lower_base VSS cparasitic c=0.1f
+XWIREBPLOWERBASEMID bp_lower_base_mid VSS cparasitic c=0.1f
+XWIREBPLOWERTRIM bp_lower_trim VSS cparasitic c=1f
+XWIREBPLOWERTRIMMID bp_lower_trim_mid VSS cparasitic c=0.2f
+XWIREBPRAISEBASE bp_raise_base VSS cparasitic c=0.2f
+XWIREBPRAISEBASEMID bp_raise_base_mid VSS cparasitic c=0.1f
+XWIREBPRAISETRIM bp_raise_trim VSS cparasitic c=2f
+XWIREBPRAISETRIMMID bp_raise_trim_mid VSS cparasitic c=0.5f
+XWIREBN BN VSS cparasitic c=5f
+XWIREBNLOWERBASE bn_lower_base VSS cparasitic c=0.1f
+XWIREBNLOWERBASEMID bn_lower_base_mid VSS cparasitic c=0.1f
+XWIREBNLOWERTRIM bn_lower_trim VSS cparasitic c=1f
+XWIREBNLOWERTRIMMID bn_lower_trim_mid VSS cparasitic c=0.2f
+XWIREBNRAISEBASE bn_raise_base VSS cparasitic c=0.2f
+XWIREBNRAISEBASEMID bn_raise_base_mid VSS cparasitic c=0.1f
+XWIREBNRAISETRIM bn_raise_trim VSS cparasitic c=2f
+XWIREBNRAISETRIMMID bn_raise_trim_mid VSS cparasitic c=0.5f
+XWIRERELEASE release VSS cparasitic c=5f
+
 .ends charge_pump

@@ -241,13 +241,10 @@ class Bank:
     The bottom row reaches its tracks with Metal1 columns and the top row with Metal3 columns, so
     columns of the two rows may cross. Supplies run on Metal1 rails at the outer edges, over the ties.
     Nets listed as local get no track and no columns, which leaves their wiring to the caller. Nets
-    listed as last take the tracks nearest the top row, in that order. With hug, every device
-    touches the channel instead of its rail, which keeps the columns of short devices short."""
+    listed as last take the tracks nearest the top row, in that order."""
 
-    def __init__(self, drawing, bottom, top, nets=(), rails=("VSS", "VDD"), x0=0.0, y0=0.0, local=(), last=(),
-                 hug=False):
+    def __init__(self, drawing, bottom, top, nets=(), rails=("VSS", "VDD"), x0=0.0, y0=0.0, local=(), last=()):
         self.drawing, self.bottom, self.top = drawing, bottom, top
-        self.hug = hug
         self.rails = rails
         self.local = set(local)
         self.last = list(last)
@@ -322,13 +319,11 @@ class Bank:
         # devices
         for item in bottom_items:
             y = bottom_active if item.mos else rail_bottom + rail_width + 0.35
-            if self.hug and item.mos:
-                y = bottom_bar - 0.25 - item.active[3]
             item.y = y
             self.place(item, y, up=True, bar=bottom_bar, rail=rail_of[id(item)],
                        rail_edge=rail_bottom + rail_width / 2)
         for item in top_items:
-            y = top_active_low - item.active[1] if self.hug else top_active_high - item.active[3]
+            y = top_active_high - item.active[3]
             item.y = y
             self.place(item, y, up=False, bar=top_bar, rail=rail_of[id(item)], rail_edge=top_rail + 0.5)
 
@@ -792,160 +787,34 @@ def level_shifter():
 
 # charge pump
 
-# The BP half of the top row, left to right up to the centre. The BN half is its mirror image. A
-# tuple leaves room for the Metal3 riser of that island net before the next device. The lowering
-# clears and the NMOS selects sit in the top row too, so that no lowering island crosses the
-# channel.
-PUMP_HALF = ["XRAISETRIMCLRBP", "VSS",
-             ("raise_cap2",), "XRAISESEL2BP", ("raise_cap1",), "XRAISESEL1BP", ("raise_cap0",), "XRAISESEL0BP",
-             ("raise_trim",), "XRAISETRIMSETBP", "XRAISETRIMFARBP", "XRAISETRIMBP", "XFILLFARBP", "XFILLBP",
-             "XLOWERTRIMBP", "XLOWERTRIMFARBP", "XLOWERSELP0BP", "XLOWERSELP1BP", "XLOWERSELP2BP",
-             "XRAISEBASESETBP", "XRAISEBASEFARBP", "XRAISEBASEBP", "XLOWERBASEBP", "XLOWERBASEFARBP",
-             "XLOWERBASECLRBP", ("raise_base",), "XRAISEBASECLRBP", ("lower_cap2",), "XLOWERSELN2BP",
-             ("lower_cap1",), "XLOWERSELN1BP", ("lower_cap0",), "XLOWERSELN0BP", "XLOWERTRIMCLRBP"]
-# bottom-row clears of the fill stacks, each under the top-row device named
-PUMP_CLEARS = [("XFILLCLRBP", "XFILLFARBP")]
-# raise trim nets on the tracks nearest the top row
-PUMP_NEAR = ["raise_cap2", "raise_cap1", "raise_cap0", "raise_trim"]
-# Nets strapped on Metal2 just above their own devices, and the strap's height above them: the
-# middle nodes of the transfer stacks, the two base islands, which set the TRIM 0 step, and the
-# lowering trim islands, which set TRIM 1. The lowering trim devices are 0.2 um taller than the rest.
-PUMP_STRAPPED = {"lower_base_mid": 0.35, "raise_base_mid": 0.35, "lower_trim_mid": 0.35, "raise_trim_mid": 0.35,
-                 "lower_base": 0.9, "raise_base": 1.45, "lower_trim": 2.2, "lower_cap0": 3.4, "lower_cap1": 4.4,
-                 "lower_cap2": 5.4}
-# island capacitors from the centre outwards, by the net of their top plate
-PUMP_CAPS = ["lower_cap0", "raise_base", "lower_cap1", "lower_cap2", "raise_trim", "raise_cap0", "raise_cap1",
-             "raise_cap2"]
-LANE_PITCH = 1.0
-RISER_SPACE = 0.6
-
-
-def cover_tabs(d, caps, mim_y):
-    """TopMetal1 over the whole of each wide MIM's plate and tab. Where the tab and the PCell's
-    plate merely overlap, their edges leave slivers under TM1.a."""
-    for side, x, _, _, mirrored in caps:
-        if side < 2.0:
-            continue
-        top = bbox_of(make_pcell("cmim", w=f"{side:g}u", l=f"{side:g}u"), "topmetal1")
-        tab_x = x + side - 0.92 if mirrored else x + 0.92
-        tab_y = mim_y - 1.21
-        d.box("topmetal1", min(x + top[0], tab_x - 0.63), tab_y - 0.82, max(x + top[2], tab_x + 1.01), mim_y + top[3])
-
-
 def charge_pump():
-    """Every island sits in the top row with its devices side by side and its capacitors straight
-    above. The base islands and the stacks' middle nodes are strapped just above their devices, the
-    trim islands use the tracks next to the row. The BN half mirrors the BP half about the centre,
-    and the logic lies to the left."""
+    """The two hold capacitors lie under the rows, each top plate rising straight to its body's track.
+    The trim capacitors stand in two rows above, the BP side's first."""
     devices, capacitors, ports = read_subcircuit("charge_pump")
     d = Drawing("charge_pump")
-
-    def other(name):
-        return name[:-2] + "BN" if name.endswith("BP") else name
-
-    half = [entry for entry in PUMP_HALF if isinstance(entry, str) and entry != "VSS"]
-    islands = set(half) | {other(name) for name in half}
-    islands |= {name for pair in PUMP_CLEARS for name in pair} | {other(pair[0]) for pair in PUMP_CLEARS}
-    logic_bottom = mos_items(devices, ordered(devices, [], "nmos", leave=islands))
-    logic_top = mos_items(devices, ordered(devices, [], "pmos", leave=islands))
-    last = [f"{side}_{net}" for net in PUMP_NEAR for side in ("bp", "bn")]
-    strapped = {f"{side}_{net}": height for net, height in PUMP_STRAPPED.items() for side in ("bp", "bn")}
-    bank = Bank(d, logic_bottom, logic_top, last=last, hug=True, local=strapped)
-    start = max(bank.layout_row(logic_bottom)[1], bank.layout_row(logic_top)[1]) + GROUP_GAP
-
-    # BP half, with room for its risers
-    items, gaps, space = [], [], 0.0
-    for entry in PUMP_HALF:
-        if isinstance(entry, tuple):
-            space = RISER_SPACE
-            gaps.append((entry[0], len(items)))
-            continue
-        if entry == "VSS":
-            items.append(build_item(Item(tap="VSS", tap_kind="ptap1", tap_height=1.0, space=space)))
-        else:
-            items.append(build_item(Item(mos=devices[entry], space=space)))
-        space = 0.0
-    tap = build_item(Item(tap="VSS", tap_kind="ptap1", tap_height=1.0))
-    bank.top = logic_top + [start] + items + [tap]
-    bank.layout_row(bank.top)
-    centre = tap.x + 0.65
-
-    # BN half mirrored about the centre
-    def mirror_x(item):
-        return 2 * centre - item.x - (item.width - ITEM_GAP)
-
-    mirrored = {}
-    for number in reversed(range(len(items))):
-        item = items[number]
-        space = items[number + 1].space if number + 1 < len(items) else 0.0
-        if item.mos:
-            twin = build_item(Item(mos=devices[other(item.mos.name)], flip=True, space=space))
-        else:
-            twin = build_item(Item(tap="VSS", tap_kind="ptap1", tap_height=1.0, space=space))
-        mirrored[id(item)] = twin
-        bank.top.append(twin)
-    clears = []
-    for name, above in PUMP_CLEARS:
-        item = next(i for i in items if i.mos and i.mos.name == above)
-        clears += [item.x, build_item(Item(mos=devices[name]))]
-    for position, clear in reversed(list(zip(clears[::2], clears[1::2]))):
-        twin = build_item(Item(mos=devices[other(clear.mos.name)], flip=True))
-        clears += [2 * centre - position - (clear.width - ITEM_GAP), twin]
-    bank.bottom = logic_bottom + clears
-    bank.draw()
-    for item in items:
-        twin = mirrored[id(item)]
-        if item.mos and abs(twin.x - mirror_x(item)) > 1e-6:
-            sys.exit(f"charge_pump: {twin.mos.name} is {twin.x - mirror_x(item):.3f} um off the mirror of {item.mos.name}")
-
+    bank = Bank(d, mos_items(devices, ordered(devices, [], "nmos")),
+                mos_items(devices, ordered(devices, [], "pmos"))).draw()
     bank.label_ports([p for p in ports if p not in ("VDD", "VSS")])
-
-    # Strapped nets join their strips on the rail side. A track would give a middle node a few fF,
-    # which the first transfers after power-up fill from the bodies.
-    strap_y = {}
-    for net, height in strapped.items():
-        pins = [(item, item.x + x) for item in bank.top if isinstance(item, Item)
-                for x, pin, kind in item.local_pins if pin == net and kind == "sd"]
-        if len(pins) < 2:
-            sys.exit(f"charge_pump: {net} is on {len(pins)} strips, expected two or more")
-        y = strap_y[net] = max(item.y + item.active[3] for item, _ in pins) + height
-        for item, x in pins:
-            d.box("metal1", x - COLUMN / 2, item.y + (item.active[1] + item.active[3]) / 2, x + COLUMN / 2, y)
-            d.via(0, x, y, vertical=(True, False))
-        xs = [x for _, x in pins]
-        d.box("metal2", min(xs) - 0.15, y - TRACK_WIDTH / 2, max(xs) + 0.15, y + TRACK_WIDTH / 2)
-    right = max(i.x + i.width for i in bank.bottom + bank.top if isinstance(i, Item))
-    rail = bank.rail_y["VSS"]
-    top_rail = bank.rail_y["VDD"]
-    d.box("metal1", bank.x0 - 0.2, top_rail[0], right, top_rail[1])
     for net, (y0, y1) in bank.rail_y.items():
         d.label("metal1", net, bank.x0 + 0.3, (y0 + y1) / 2)
+    right = max(i.x + i.width for i in bank.bottom + bank.top)
+    rail = bank.rail_y["VSS"]
 
-    # riser x in the room left before a device, and its mirror
-    riser_x = {}
-    for net, index in gaps:
-        before, after = items[index - 1] if index else bank.top[len(logic_top) - 1], items[index]
-        low = before.x + max(x for x, _, _ in before.local_pins)
-        high = after.x + min(x for x, _, _ in after.local_pins)
-        riser_x[f"bp_{net}"] = (low + high) / 2
-        riser_x[f"bn_{net}"] = 2 * centre - (low + high) / 2
-    riser_x |= {"BP": start - GROUP_GAP / 2, "BN": 2 * centre - start + GROUP_GAP / 2, "release": bank.x0 - 1.0,
-                "VSS": right + 2.6}
-
-    # Hold capacitors below, side by side about the centre, VSS plates stacked up to the rail. Each
-    # top plate rises on Metal3 just outside its own half, so BP and BN get tracks of equal length.
+    # Hold capacitors below, VSS plates stacked up to the rail. Each top plate rises on Metal3 beside
+    # the rows, the BP one left of them and the BN one right, because the top row's Metal3 columns
+    # fill the channel.
     holds = [(name, c) for name, c in capacitors.items() if name.upper().startswith("XHOLD")]
+    trims = [(name, c) for name, c in capacitors.items() if not name.upper().startswith("XHOLD")]
     mim_top = rail[0] - 2.0
-    for name, (top_net, bottom_net, side) in holds:
+    rise = [bank.x0 - 2.0, right + 0.5]
+    for number, (name, (top_net, bottom_net, side)) in enumerate(holds):
         if bottom_net != "VSS":
             sys.exit(f"charge_pump: {name} must have its bottom plate on VSS")
-        number = 0 if top_net == "BP" else 1
-        tab_x = riser_x[top_net]
-        x = centre - 1.0 - side if number == 0 else centre + 1.0
+        tab_x = rise[number % 2]
+        x = tab_x - 0.92 if number % 2 == 0 else tab_x + 0.92 - side
         plate, top = mim(d, side, x, mim_top - side)
         tab_y = mim_top + 1.21
         top_plate_tab(d, tab_x, tab_y, tab_x, tab_x, mim_top - 1.0, tab_y)
-        d.box("topmetal1", tab_x - 0.63, top[1], tab_x + 1.01, tab_y + 0.82)
         d.stack(2, 4, tab_x, tab_y, pad=0.4)
         track = bank.tracks[top_net] + TRACK_WIDTH / 2
         low, high = bank.ends[top_net]
@@ -953,63 +822,49 @@ def charge_pump():
               max(high, tab_x) + 0.15, track + TRACK_WIDTH / 2)
         d.box("metal3", tab_x - 0.11, tab_y, tab_x + 0.11, track)
         d.via(1, tab_x, track, vertical=(False, True))
-        strip_x = plate[2] - 2.0 if number == 0 else plate[0] + 2.0
+        strip_x = plate[2] - 2.0 if number % 2 == 0 else plate[0] + 2.0
         d.box("metal5", strip_x - 0.5, plate[3] - 0.1, strip_x + 0.5, sum(rail) / 2 + 0.3)
         d.stack(0, 4, strip_x, sum(rail) / 2, pad=0.4)
+
+    # trim capacitors above, in two rows with their lanes below each row
+    half = (len(trims) + 1) // 2
+    rows = [trims[:half], trims[half:]]
+    nets = []
+    for name, (top_net, bottom_net, side) in trims:
+        for net in (bottom_net, top_net):
+            if net not in nets:
+                nets.append(net)
+    riser_x = {net: right + 1.5 + 0.7 * n for n, net in enumerate(nets)}
     d.box("metal1", bank.x0 - 0.2, rail[0], riser_x["VSS"] + 0.3, rail[1])
+    y = bank.top_rail + 2.0
+    lanes = []
+    for row in rows:
+        row_nets = [net for net in nets if any(net in c[:2] for _, c in row)]
+        lane_y = {net: y + 0.7 * n for n, net in enumerate(row_nets)}
+        mim_y = y + 0.7 * len(row_nets) + 2.5
+        caps, x = [], 0.6
+        for name, (top_net, bottom_net, side) in row:
+            caps.append((side, x, top_net, bottom_net, False))
+            x += side + 0.6 + 2.1 + 0.6
+        ends = capacitor_row(d, caps, mim_y, lane_y)
+        draw_lanes(d, lane_y, ends, riser_x)
+        lanes.append(lane_y)
+        y = mim_y + max(c[2] for _, c in row) + 0.6 + 1.5
 
-    # VSS of the top-row clears, from its track to the VSS riser
-    y = bank.tracks["VSS"] + TRACK_WIDTH / 2
-    d.box("metal2", bank.ends["VSS"][0] - 0.15, y - TRACK_WIDTH / 2, riser_x["VSS"] + 0.15, y + TRACK_WIDTH / 2)
-    d.via(1, riser_x["VSS"], y, vertical=(False, True))
-
-    # island capacitors above their own devices, from the centre outwards, BN mirrored
-    lane_y = {"VSS": top_rail[1] + 1.0}
-    for n, net in enumerate(reversed(PUMP_CAPS)):
-        lane_y[f"bp_{net}"] = lane_y[f"bn_{net}"] = top_rail[1] + 2.0 + LANE_PITCH * n
-    mim_y = top_rail[1] + 2.0 + LANE_PITCH * len(PUMP_CAPS) + 2.2
-    # Each MIM's tab goes over its own riser where the row has room, which leaves no lane on the
-    # nets nearest the centre.
-    caps, x = [], centre - 1.65
-    for net in PUMP_CAPS:
-        for name, (top_net, bottom_net, side) in capacitors.items():
-            if top_net == f"bp_{net}":
-                x = min(x - side, riser_x[top_net] - 0.92)
-                caps += [(side, x, top_net, bottom_net, False),
-                         (side, 2 * centre - x - side, f"bn_{net}", bottom_net, True)]
-                x -= 3.3
-    ends = capacitor_row(d, caps, mim_y, lane_y)
-    cover_tabs(d, caps, mim_y)
-
-    # step capacitors in a row above them
-    steps = [c for name, c in capacitors.items() if name.upper().startswith("XSTEP")]
-    row_y = mim_y + max(c[0] for c in caps) + 0.6 + 1.5
-    step_lanes = {"BP": row_y, "BN": row_y, "release": row_y + 1.2}
-    step_y = row_y + 0.7 + 2.5
-    step_caps = []
-    for top_net, bottom_net, side in steps:
-        flip = top_net == "BN"
-        step_caps.append((side, centre + 1.65 if flip else centre - 1.65 - side, top_net, bottom_net, flip))
-    step_ends = capacitor_row(d, step_caps, step_y, step_lanes)
-    cover_tabs(d, step_caps, step_y)
-
-    lane_y |= step_lanes
-    risers(d, bank, {net: x for net, x in riser_x.items() if net not in strapped}, lane_y)
-    for net in strapped.keys() & riser_x.keys():
-        x, y = riser_x[net], strap_y[net]
-        d.via(1, x, y, vertical=(False, True))
-        d.box("metal3", x - 0.11, y, x + 0.11, lane_y[net])
-        d.via(2, x, lane_y[net], vertical=(True, False))
-    draw_lanes(d, lane_y, ends, riser_x)
-    draw_lanes(d, step_lanes, step_ends, riser_x)
-    for net, xs in ends.items():
-        if max(xs + [riser_x[net]]) - min(xs + [riser_x[net]]) < 0.5:
-            d.box("metal4", riser_x[net] - 0.4, lane_y[net] - 0.11, riser_x[net] + 0.4, lane_y[net] + 0.11)
-
-    # The release lane runs on over the BN lane as far as it does over the BP lane. A release edge
-    # then moves both bodies alike.
-    y = step_lanes["release"]
-    d.box("metal4", min(step_ends["release"]) - 0.15, y - 0.11, riser_x["BN"] + 0.15, y + 0.11)
+    for net, x in riser_x.items():
+        if net == "VSS":
+            start = sum(rail) / 2
+            d.via(0, x, start)
+            d.box("metal2", x - 0.2, start - 0.2, x + 0.2, start + 0.2)
+        else:
+            start = bank.tracks[net] + TRACK_WIDTH / 2
+            low, high = bank.ends[net]
+            d.box("metal2", low - 0.15, start - TRACK_WIDTH / 2, x + 0.15, start + TRACK_WIDTH / 2)
+        d.via(1, x, start, vertical=(False, True))
+        levels = [lane_y[net] for lane_y in lanes if net in lane_y]
+        d.box("metal3", x - 0.11, start, x + 0.11, max(levels))
+        for level in levels:
+            d.via(2, x, level, vertical=(True, False))
     return d.write()
 
 

@@ -205,7 +205,7 @@ Each "offset after the last update" carries the loop's TRIM 1 dither, about plus
 
 **Loop ripple comes from slips between dither patterns.** A scratch offset-loop deck at fast_hot, level 0 (extracted cells, TRIM 1), shows BP - BN alternating by +3.55 and -3.61 to -3.72 mV, so the pattern drifts by about 0.03 mV an update until one update repeats its direction and the dither moves a whole step (updates 51 and 52). A 16-update window that holds such a slip reads two steps peak to peak, 1.94 mV or 1.5 LSB, and with eight levels and thirteen instances one window nearly always does. The same deck at TRIM 0 dithers by 0.34 mV of BP - BN, 0.05 LSB, with an offset after the last update of -0.30 mV and a worst of -0.36 mV over the last 16 updates. The row therefore needs a step of about 0.55 mV or less at the input, which TRIM 0 gives and TRIM 1 (0.9 mV) does not. The trim island's own parasitics set TRIM 1 at about fifteen times TRIM 0, and TRIM 0 alone may not settle a sample with 5 mV of pair offset within 48 updates (0.34 mV of BP - BN an update against up to 20 mV needed), so the production trim needs codes between the two.
 
-**Pump steps halved by larger body capacitors (loop stability, attempt 3, not kept).** Each body now holds 6.3 pF (65 um MIM) instead of 2.91 pF, with its step capacitor scaled to 1.04 pF so that the release still drops the bodies by 0.14 VDD, and every packet shrinks by the same 2.18. The raise paths alone then filled the bodies to only 0.86 V of 1.08 V in the 60 ns of CP_PRE at slow_cold, so each body got its own fill stack, two 6 um PMOS whose middle node is held at VSS outside CP_PRE. The pump bench (schematic) gives 0.022 to 0.028 mV at TRIM 0, 0.67 (slow_cold) to 0.84 mV (fast_hot) at TRIM 7 and a ratio of 1.06 to 1.09, with a droop of 0.029 to 0.042 steps. Scratch offset-loop decks at TRIM 1 on the extracted comparator then dither by 1.37 to 1.66 mV of BP - BN a step, and the peak-to-peak offset over the last 16 updates is 0.72 LSB at fast_hot level 0 (with one slip), 0.38 LSB at typical level 3 and 0.34 LSB at slow_cold level 3. The residual offset there is 0.80, 1.26 and 1.27 mV, now mostly the conversion offset (about -1.05 mV at typical and -1.09 mV at slow_cold, level 3). The pump's area grows by about 4700 um2. The same pump, however, turned one decision of the comparator configuration's bench at slow_cold (extracted cells, signoff sim, 25 December): case 33, VH at mid-supply with the gates 137 mV below VR, made no decision in its -1 mV evaluation (8.93 ns), which the old pump's run made in 4.54 ns. Kick capacitors of 1.80 um did not recover it. The bench lets the loop settle for 24 updates and takes the bodies from the last one, so it holds one state of the loop's dither. With the old pump that was the low state, -0.2 mV of BP - BN against a dither between about -0.2 and +3.1 mV, and with the new one the high state, 2.59 mV against 1.2 to 2.6 mV (a scratch copy of the settle deck run to 1 us). The case's -1 mV evaluation also reaches only +0.58 to +0.62 mV at the plates (decision_input). The old pump's pass therefore came from the favourable dither state, and the row is marginal at slow_cold in either pump. The larger bodies are not kept, so that decision_time holds as measured, and the decision bench's dependence on the dither state is listed in signoff/pending.
+**Pump steps halved by larger body capacitors (loop stability, attempt 3, not kept).** Each body now holds 6.3 pF (65 um MIM) instead of 2.91 pF, with its step capacitor scaled to 1.04 pF so that the release still drops the bodies by 0.14 VDD, and every packet shrinks by the same 2.18. The raise paths alone then filled the bodies to only 0.86 V of 1.08 V in the 60 ns of CP_PRE at slow_cold, so each body got its own fill stack, two 6 um PMOS whose middle node is held at VSS outside CP_PRE. The pump bench (schematic) gives 0.022 to 0.028 mV at TRIM 0, 0.67 (slow_cold) to 0.84 mV (fast_hot) at TRIM 7 and a ratio of 1.06 to 1.09, with a droop of 0.029 to 0.042 steps. Scratch offset-loop decks at TRIM 1 on the extracted comparator then dither by 1.37 to 1.66 mV of BP - BN a step, and the peak-to-peak offset over the last 16 updates is 0.72 LSB at fast_hot level 0 (with one slip), 0.38 LSB at typical level 3 and 0.34 LSB at slow_cold level 3. The residual offset there is 0.80, 1.26 and 1.27 mV, now mostly the conversion offset (about -1.05 mV at typical and -1.09 mV at slow_cold, level 3). The pump's area grows by about 4700 um2. The same pump, however, turned one decision of the comparator configuration's bench at slow_cold (extracted cells, signoff sim, 25 December): case 33, VH at mid-supply with the gates 137 mV below VR, made no decision in its -1 mV evaluation (8.93 ns), which the old pump's run made in 4.54 ns. Kick capacitors of 1.80 um did not recover it. The bench lets the loop settle for 24 updates and takes the bodies from the last one, so it holds one state of the loop's dither. With the old pump that was the low state, -0.2 mV of BP - BN against a dither between about -0.2 and +3.1 mV, and with the new one the high state, 2.59 mV against 1.2 to 2.6 mV (a scratch copy of the settle deck run to 1 us). The case's -1 mV evaluation also reaches only +0.58 to +0.62 mV at the plates (decision_input). The old pump's pass therefore came from the favourable dither state, and the row is marginal at slow_cold in either pump. The larger bodies are not kept, so that decision_time holds as measured, and the decision bench's dependence on the dither state is listed in signoff/pending (the drawn pump below needs them, and met the same case at slow_cold but missed two at fast_hot).
 
 **Gate level in the offset loop (attempts 2 and 3).** Scratch offset-loop decks at levels 0 and 7 with 12 updates on the extracted comparator read 5.56, 1.88 and 3.12 mV of gate error at slow_cold, typical and fast_hot, close to the sign-off's figures. Split at level 0, the reset has not settled at the release by +2.89, +0.19 and -1.57 mV (VR alone +2.47, +0.55 and -0.62 mV, still recovering from the bench's uic start with a time constant of 40 to 60 ns), the release itself moves the gates by only +0.14, +0.48 and -0.20 mV, the first evaluation lifts both by 2.2 to 2.8 mV because the preamp's TAIL floats in reset (0.36 V before it, 0.56 V after), and VH sits 0.9 to 3.8 mV below its source from the evaluation kicks through the plate switches. The small release figure is the sum of two large parts: XMRG's channel charge and XMRV's pull G down by 3.4 to 5.9 mV, and the tie then dumps Y, still at 0.72 to 0.84 V, onto G by +3.9 to +5.7 mV. How that balance moves with mismatch probably sets the 9.29 mV over the samples, which was not run. Two cures of the tie's dump were tried. With XMYU gated by TIE (extracted netlist edited) Y reached only 0.6 V at slow_cold and XMRG's charge landed on G at fast_hot: 4.85, 0.31 and 6.72 mV. A 2.6 um MIM from TIED that kicks Y to about 0.3 VDD before the tie, with a weak XMYU and XMRV opened last, was drawn and passed DRC and LVS, and read 3.20, 1.26 and 1.87 mV. From a settled start, however, its release moved the gates by -1.86, +0.66 and +1.78 mV against +0.04, +0.50 and -0.14 mV for the present cell, so its better figure came from how its new nodes started, not from less charge, and it was not kept. A quarter-area XMRG (0.3u/0.5u) halves its charge but leaves the tie's dump, because about 5 fF of Y's wiring dominates Y. The levers left are the preamp's tail in reset and a bench that releases the resets with VR settled from its operating point.
 
@@ -213,22 +213,25 @@ Each "offset after the last update" carries the loop's TRIM 1 dither, about plus
 
 **Comparator noise, attempts 2 to 4, and the preamp's tail in reset (not kept).** Scratch decks on the extracted preamp (new devices without their wiring) tried to lengthen the fast corner's integration. NMOS gate capacitors on each ramp (4u x 2u, 5u x 3u, 6u x 4u) gave 0.315, 0.297 and 0.282 mV at fast_hot, but they load the ramps at every corner: with 5u x 3u the slow_cold window grew from 2.38 to 3.72 ns and the decision case with the gates at 0.46 V was not made, and smaller ramp MIMs that restore slow_cold's window left fast_hot at 0.326 to 0.333 mV. A tail current that falls at the fast corner was bounded with an ideal tail bias first (scratch only): 0.30, 0.50 and 0.65 V gave windows of 1.42, 2.22 and 3.82 ns and 0.339, 0.324 and 0.310 mV, because the pair's gm falls with its current, so even the ideal bias misses the row and no real one was built. With 10u x 3u gate capacitors, a 9.6 um tail and doubled stop devices the noise was 0.2995, 0.260 and 0.2295 mV, but the 0.46 V case took 7.04 ns at slow_cold. A MIM behind an NMOS diode on each ramp (8u diode, 16 um MIM), which loads the ramp only above the threshold, gave 0.298, 0.267 and 0.243 mV with a slow_cold window of 2.56 ns, yet the tdamp_pd detectors trip near the same threshold at slow_cold, and the 0.46 V case took 8.31 ns. For decision_input, a VSS clamp on TAIL in reset kept VH within 0.02 mV after the first evaluation but made the tail start from 0 V, so a +1 mV and even a +2.5 mV case came out the wrong way. A 0.15u/2u keeper that holds TAIL in reset (2.1 to 3.3 uA) cut VH's move after the first evaluation from about 4 mV to under 0.11 mV, but it moved the kick balance: drawn with 1.15 um kick capacitors (DRC and LVS clean, noise unchanged) the decision bench missed 13 decisions at typical and 22 at fast_hot, all +1 mV with the gates at 0.22 to 0.41 V. None of these is kept. The input error that remains has two parts. At mid-supply the first evaluation sees VH about 0.7 mV above the level read 21 ns earlier, because the plus plate still settles through the shifter's switches (-1.7 to -2.2 mV in five slow_cold cases). The second evaluation carries 0.15 to 0.3 mV from the bench's DAC model, whose 2 kOhm DC path bleeds away the 15 mV that the gates' kick puts on VDAC, while the converter's DAC top plate floats in a conversion, so part of that share is the bench's and not the comparator's.
 
+**VR overloaded after a full-scale step (step_recovery).** The step bench's upward run at slow_cold read 1023 in its scored conversion (the downward run's 1008 was right: VH held at 1.0369 V, code 1008 is 1.036 V). The conversion after the step ends with both gates near 1.0 V, and their resets then push about 0.7 pC through VR between m24 and m27, not the 60 fC of an octant change. With 10 kOhm behind it VR rose from 0.324 to 0.450 V and was still 90 mV high at the release, the gates followed it 55 mV higher, and the next conversion ran them at 0.578 V, where the pair at slow_cold makes no decision and every bit reads 1. Scratch copies of the up deck at slow_cold gave 1008 with divider units of 2, 3 and 4 um (5, 3.3 and 2.5 kOhm at VR) and 1009 with wider gate reset switches, which were not kept because a wider XMRG leaks more below VSS and hold_settling at fast_hot has little margin. The divider's rhigh units are now 2 um wide, 24 kOhm in all and 5 kOhm at VR, which costs 30 uW more (60 uW at 1.2 V). The step bench then reads 1 LSB at every corner (signoff sim steps, 25 December, before the drawn pump), and the grid's fit error at slow_cold moved from 0.964 to 1.25 LSB (levels 0 and 6 one code lower). About 0.1 V of the gate level that remains after a full-scale step comes from the plates dragging the floating DAC top plate during the reset, and the first conversion after a downward step takes the gates to -0.34 to -0.41 V, below the -0.05 V budget; that conversion is the known first code after a large step.
+
+**Drawn charge pump (not signed off yet).** A second drawing places every island in the top row with its devices side by side and its MIMs straight above, with the BN half the mirror image of the BP half, and joins the base islands, the lowering trim islands and the stacks' middle nodes by short Metal2 straps above their devices instead of channel tracks. With the 6.3 pF bodies it passes DRC and LVS (241 x 160 um). Extracted wiring is 1.2 fF on the lowering base island (0.1 fF estimated), 5.5 fF on the raise base island (0.2), 6.7 fF on the lowering trim island and 9 fF on the raise one, against 41 to 69 fF in the first drawing, and each body carries 42 to 47 fF. The kit's minimum devices also extract with 0.1 um2 junctions against 0.051 in the schematic. The pump bench on the extracted pump gives 0.079, 0.067 and 0.099 mV at TRIM 0 (typical, slow_cold, fast_hot), 1.23, 0.96 and 1.42 mV at TRIM 7, ratios of 1.15 to 1.21 and droop of 0.002 to 0.024 steps, and TRIM 1 about doubles against the schematic, 2.5 to 3.5 mV of BP - BN a step, 0.37 to 0.50 mV at the input. With the old 2.91 pF bodies the drawn TRIM 0 would be about 0.2 mV, so a drawn pump needs the larger bodies. A release riser that first ran beside BN's (13.1 fF to BN against 2.6 fF to BP) moved the bodies apart at each release, cut the first UP step at slow_cold to a third and took the ratio to 2.4 to 3.1, so every net that swings near the bodies must couple to BP and BN alike. With this pump extracted in the comparator configuration, the decision bench (signoff sim, 25 December) made every decision at typical (2.93 ns) and slow_cold (5.90 ns) but missed two at fast_hot, cases 29 and 30, the -1 mV evaluations with the gates 175 mV below VR, from bodies 6.7 mV apart after the settle. It is the same mechanism as case 33 above: the conversion offset grows positive with the gates far below VR, and the bench holds one state of a dither that the larger TRIM 1 step has widened. The drawing is therefore kept out of the main line until the conversion offset no longer depends on the gates' level, and the pump stays a schematic in the sign-off.
+
 ## Limits still open after the second cut, with their attempts
 
 Each limit below stays in signoff/pending with its best figure (sign-off rehearsal of 25 December from commit 5af004a, extracted comparator cells, TRIM 1 fixed, unless named). The attempts are the notes above.
 
 | Limit | Best figure | Attempts recorded | Lever left |
 |---|---|---|---|
-| residual_offset (0.6 mV) | 1.34 to 2.03 mV over the mismatch samples, 1.78 mV without | 1. kick compensation sized for the first cut (1.15 to 1.55 um); 2. 1.85 um for the wide plate switches; 3. 1.50 and 1.70 um for the 400 fF shifter capacitors | the production trim's smaller step, and a compensation that follows the gates' level |
-| loop_startup (0.6 mV) | 1.09 to 1.82 mV | as residual_offset | as residual_offset |
-| loop_stability (1 LSB) | 0.75 to 1.50 LSB, 1.54 over the samples | 1. forced updates that measure the body sensitivity without a stray packet (this cut) | the trim's step; the bodies' wander over two to three steps is not isolated |
-| comparator_noise (0.3 mV) | 0.352 mV at fast_hot | 1. shifter capacitors of 400 fF (reset share 0.199 mV at fast_hot) | a longer integration at the fast corner |
-| hold_droop (0.12 mV, project row) | 17.8 mV at fast_hot | 1. sampling switch narrowed to 2 um; 2. T-switch with its VH-side gate kicked below VH; 3. T-switch with a late gate for the input side | narrow plate switches with boosted gates |
-| step_recovery (1.5 LSB, project row) | 15 LSB at slow_cold | none yet aimed at the cause: slow_cold reads 1023 and 1008 at 0.96 VDD | find why the upper codes fail at slow_cold |
-| decision_input (0.1 mV, project row) | 0.455 to 1.19 mV | 1. a third pass that reads VH with the right inputs (not kept) | a preamp tail held at a defined level in reset |
-| loop_gate_level (5 mV, project row) | 5.64 mV at slow_cold, 9.29 mV over the samples | 1. gate reset released in two steps (release injection) | smaller release charge on G |
-| hold_settling (0.6 mV) | met at the three corners (0.563 mV at fast_hot); 0.603 and 0.656 mV at the two fast crossings | 1. gate reset off below VSS (F7); 2. shifter capacitors of 400 fF | |
-| simulation_time (45 minutes) | 90 minutes (24 December) | 1. 0.5 ns step cap; 2. decision cases as separate decks; 3. reltol 2e-4 in offset_loop; 4. core slots shared by count; 5. comparator configuration first | fewer loop updates from a settled start, and the converter benches' solver |
+| residual_offset (0.6 mV) | 1.34 to 2.03 mV over the mismatch samples, 1.78 mV without (25 December rehearsal) | 1. kick compensation sized for the first cut (1.15 to 1.55 um); 2. 1.85 um for the wide plate switches; 3. 1.50 and 1.70 um for the 400 fF shifter capacitors; 4. pump steps halved by 6.3 pF bodies (0.55 to 0.88 mV at fast_hot, not kept) | a conversion offset that does not follow the gates' level, and the production trim's step |
+| loop_startup (0.6 mV) | 1.09 to 1.82 mV | as residual_offset (0.75 to 1.36 mV with the 6.3 pF bodies) | as residual_offset |
+| loop_stability (1 LSB) | 0.75 to 1.50 LSB, 1.54 over the samples | 1. forced updates without a stray packet; 2. TRIM 0 (0.05 LSB at fast_hot level 0, scratch); 3. 6.3 pF bodies (0.72 LSB at fast_hot, not kept because of decision_dither) | the production trim's step, once the decision bench holds at either dither state |
+| comparator_noise (0.3 mV) | 0.352 mV at fast_hot | 1. shifter capacitors of 400 fF; 2. NMOS gate capacitors on the ramps; 3. ideal and real tail changes; 4. a MIM behind an NMOS diode on each ramp (all met fast_hot but slowed slow_cold past 7 ns) | an integration that lengthens at the fast corner only, without a threshold near the detectors' |
+| hold_droop (0.12 mV, project row) | 17.8 mV at fast_hot | 1. sampling switch narrowed to 2 um; 2. T-switch with its VH-side gate kicked below VH; 3. T-switch with a late gate for the input side; sizing runs of the plate switches (4.5 mV at best, sampler alone 3.96) | the sampler's own leakage first, then boosted narrow plate switches |
+| decision_input (0.1 mV, project row) | 0.459 to 1.194 mV | 1. a third pass that reads VH; 2. TAIL clamped to VSS in reset; 3. a keeper on TAIL (drawn, missed decisions) | plates settled before the first evaluation at mid-supply, and a DAC model whose top plate floats |
+| loop_gate_level (5 mV, project row) | 9.29 mV over the samples (25 December); 2.84 mV at slow_cold with the 24 kOhm divider | 1. reset released in two steps; 2. XMYU gated by TIE; 3. a kick capacitor from TIED with XMRV opened last (drawn, not kept) | the preamp's tail in reset, and VR settled from its operating point in the bench |
+| simulation_time (45 minutes) | see README | 1. 0.5 ns step cap; 2. decision cases as separate decks; 3. reltol 2e-4 in offset_loop; 4. core slots shared by count; 5. comparator configuration first; 6. step cap on the plain decks; 7. reltol 2e-4 in the converter decks; 8. trtol 10 and 14, abstol, vntol and the trapezoidal method on the offset-loop deck (not kept) | none on this circuit: offset_loop alone is about 43 minutes of the 8 cores |
+| step_recovery (1.5 LSB, project row) | 1 LSB at every corner (signoff sim, 25 December) | 1. divider units of 2 um (kept), 3 and 4 um; 2. wider gate reset switches (not kept) | |
 
 ## Layout
 

@@ -23,36 +23,36 @@ This is the second cut. Every block is on transistors. The comparator's leaf cel
 
 ## Results
 
-The figures come from the sign-off rehearsal of 25 December from commit 5af004a: `.ci/run` on a clean clone with an empty HOME on 8 cores, the comparator's configuration first, then the converter's, TRIM held at 1 because the trim procedure is not built. In the converter configuration (forsac) the comparator's four drawn cells are simulated as extracted and the other cells as schematics. That rehearsal did not end green: the corner crossings ran beside its last 40 minutes, and three of its benches (grid, decision and power at typical) reached signoff's time-out of 30 minutes, so their figures come from `signoff sim signoff/forsac.toml BENCH --corner CORNER` on the same commit and cells, run alone afterwards. Every figure names its run below.
+The figures come from the sign-off rehearsal of 25 December from commit abf21df: `.ci/run` on a clean clone with an empty HOME on 8 cores, nothing else running, the comparator's configuration first, then the converter's, TRIM held at 1 because the trim procedure is not built. In both configurations the comparator's four drawn cells (tdamp_pd, vr_divider, preamp, level_shifter) are simulated as extracted, and the other cells as schematics. The rehearsal ended green: SIGNOFF PASS for the comparator and SIGNOFF OPEN for the converter, whose misses are all in signoff/pending.
 
 Comparator, decision bench (limit 7 ns, 1 mV differential, every grid level, octant edge and 191 LSB move):
 
 | Run | typical | slow_cold | fast_hot | Met |
 |---|---|---|---|---|
-| extracted, comparator configuration (rehearsal) | 2.93 ns | 5.91 ns | 1.74 ns | yes |
-| extracted, forsac configuration (rehearsal; typical from signoff sim) | 2.93 ns | 5.91 ns | 1.74 ns | yes |
-| schematic, `make decision-schematic` of 25 December, commit 5af004a | 2.00 ns | 4.20 ns | 1.18 ns | yes |
+| extracted, comparator configuration (rehearsal) | 2.92 ns | 5.89 ns | 1.74 ns | yes |
+| extracted, forsac configuration (rehearsal) | 2.92 ns | 5.89 ns | 1.74 ns | yes |
+| schematic, `make decision-schematic` of 25 December, commit 5af004a (10 kOhm divider) | 2.00 ns | 4.20 ns | 1.18 ns | yes |
 
-Gate level error (project row, 5 mV) 1.49, 3.75 and 1.06 mV, and input error (project row, 0.1 mV) 0.455, 1.19 and 0.589 mV at typical, slow_cold and fast_hot (comparator configuration). The comparator configuration also passes DRC, LVS and extraction of the four cells and catches its planted layout fault: SIGNOFF PASS.
+Gate level error (project row, 5 mV) 0.55, 2.50 and 1.25 mV, and input error (project row, 0.1 mV) 0.46, 1.19 and 0.59 mV at typical, slow_cold and fast_hot (rehearsal). The comparator configuration also passes DRC, LVS and extraction of the four cells and catches its planted layout fault. The decision bench starts every case from one state of the loop's dither, and with other pumps the other state missed -1 mV decisions with the gates far below VR, so the row is marginal at slow_cold and fast_hot (signoff/pending, decision_dither).
 
 Comparator noise, estimate from .noise (limit 0.3 mV): extracted preamp and shifter 0.295, 0.247 and 0.352 mV at typical, slow_cold and fast_hot (rehearsal); schematic 0.310, 0.247 and 0.369 mV (`signoff sim signoff/forsac.toml noise --corner CORNER --schematic`, 25 December, commit 5af004a). The extracted estimate misses at fast_hot, the schematic one at typical and fast_hot.
 
-Converter (forsac configuration):
+Converter (forsac configuration, rehearsal):
 
 | Row | Limit | typical | slow_cold | fast_hot | Met |
 |---|---|---|---|---|---|
-| function_typical, grid_linearity (fit error; signoff sim) | 1.5 LSB | 1.25 | 0.964 | 1.25 | yes |
-| step_recovery (project row) | 1.5 LSB | 1 | 15 | 1 | no |
-| hold_settling | 0.6 mV | 0.364 | 0.502 | 0.563 | yes |
-| residual_offset (10 mismatch samples, typical) | 0.6 mV | 1.34 to 2.03 (1.78 without mismatch) | | | no |
-| loop_stability (ripple) | 1 LSB | 0.83 (up to 1.54 over the samples) | 0.75 | 1.50 | no |
-| loop_startup | 0.6 mV | 1.82 | 1.09 | 1.12 | no |
-| loop_gate_level (project row) | 5 mV | 1.57 (up to 9.29 over the samples) | 5.64 | 3.47 | no |
-| hold_droop (project row) | 0.12 mV | 1.02 | 0.75 | 17.8 | no |
-| pump TRIM 0 and TRIM 7 steps, up over down, droop (project rows) | 0.1 mV, 0.6 mV, 2, 0.1 step | 0.057 and 1.63 mV, 1.18, 0.043 | 0.051 and 1.41 mV, 1.20, 0.031 | 0.065 and 1.81 mV, 1.16, 0.035 | yes |
-| power, analog supply and input source only (signoff sim) | 260 uW | 68.9 | | | not judged |
+| function_typical, grid_linearity (fit error) | 1.5 LSB | 1.25 | 1.25 | 1.25 | yes |
+| step_recovery (project row) | 1.5 LSB | 1 | 1 | 1 | yes |
+| hold_settling | 0.6 mV | 0.362 | 0.498 | 0.561 | yes |
+| residual_offset (10 mismatch samples, typical) | 0.6 mV | 1.32 to 2.09 (1.77 without mismatch) | 1.66 | 1.26 | no |
+| loop_stability (ripple) | 1 LSB | 0.81 (up to 1.54 over the samples) | 1.39 | 1.50 | no |
+| loop_startup | 0.6 mV | 1.83 | 1.10 | 1.12 | no |
+| loop_gate_level (project row) | 5 mV | 0.24 | 2.84 | 4.11 | yes |
+| hold_droop (project row) | 0.12 mV | 1.02 | 0.78 | 17.9 | no |
+| pump TRIM 0 and TRIM 7 steps, up over down, droop (project rows) | 0.1 mV, 0.6 mV, 2, 0.1 step | 0.057 and 1.63 mV, 1.18, 0.043 | 0.051 and 1.41 mV, 1.20, 0.031 | 0.065 and 1.81 mV, 1.16, 0.034 | yes |
+| power, analog supply and input source only | 260 uW | 102.9 | | | not judged |
 
-The comparator now decides within 6 ns at every corner, the offset loop converges at slow_cold, and the grid meets its 1.5 LSB at every corner. What remains is the conversion offset that the loop can't see (about -0.5 to -1.7 mV after its last update, see the design notes on the kick compensation) with the TRIM 1 dither on top of it, the comparator's noise at fast_hot, the hold droop through the wide plate switches at fast_hot, and wrong upper codes at slow_cold in the step bench. The logic's power from Liberty, the model rows, the logic bench and the flow are not built. signoff/pending lists every open item with its reason, and CI prints it.
+The comparator decides within 6 ns at every corner, the grid and the step bench meet their rows at every corner, and the loop keeps the gates within 5 mV of their level. The VR divider is now 24 kOhm (5 kOhm at VR): after a full-scale step the gate resets push about 0.7 pC through VR, and with 10 kOhm it was still 90 mV high at slow_cold when the next conversion began, which read 1023. It costs 30 uW, most of the rise in analog power from 68.9 uW. What remains is the conversion offset that the loop can't see (about -0.4 to -1.7 mV after its last update) with the TRIM 1 dither on top of it, the comparator's noise at fast_hot and the hold droop at fast_hot. The logic's power from Liberty, the model rows, the logic bench and the flow are not built. signoff/pending lists every open item with its reason and attempts, and CI prints it.
 
 The octant-edge run (`make octant-edges`, schematic at typical, 24 December, an earlier comparator) takes its inputs from the measured transfer. It straddles all seven edges, and every step is 8 or 9 codes (doc/long_runs.md). The corner crossings (`make crossings`, 25 December) are in doc/long_runs.md too.
 
@@ -73,7 +73,7 @@ make test     # the project's own tests
 
 `make signoff` runs the whole sign-off of both configurations, and `.ci/run` is what CI runs. `make layout` draws the comparator's cells into build/gds and checks LU.b and the wide-line spacing rules on them with the project's own script. The long runs that CI can't hold are make targets whose results are kept in doc/long_runs.md: `make octant-edges`, `make loop-2000`, `make gate-hold`, `make decision-schematic`, `make offset-gate` and `make crossings`. `make tables` makes the gm/ID and delay tables of sg13_lv_nmos and sg13_lv_pmos that the cells were sized from (into build/sizing).
 
-The sign-off of both configurations took 90 minutes of wall time on 8 cores in the rehearsal of 24 December, against the 45 minutes aimed at, and 107 minutes in that of 25 December, whose last 40 minutes shared the machine with the corner crossings. The profile is in doc/design_notes.md.
+The sign-off of both configurations took 62 minutes of wall time on 8 cores (3743 s) in the rehearsal of 25 December from commit abf21df, and the whole `.ci/run` 64 minutes, against the 45 minutes aimed at. The offset-loop bench alone is about 36 minutes of the 8 cores; the profile is in doc/design_notes.md.
 
 ## Files
 

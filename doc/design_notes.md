@@ -203,6 +203,18 @@ Each "offset after the last update" carries the loop's TRIM 1 dither, about plus
 
 **Sign-off time, third round.** An offset-loop deck (level 3, typical, extracted cells, alone on one core) takes 200 s for its 1.66 us: 18570 accepted and 7108 rejected time points, 97712 Newton iterations, and 90 % of the time in the device loads of its 383 PSP transistors (150 of them in the pump). It places 209 points in each 17.86 ns clock cycle, and only 25 of them are the 0.5 ns cap in the quiet phases, so the rest follow the edges of the evaluation and the reset. Larger trtol cut the iterations by 7 % (10) and 18 % (14) but moved the searched offset by -0.14 and -0.29 mV, so trtol stays at 7. abstol 1e-11 and vntol 1e-5 changed nothing. The trapezoidal method gives 22 % fewer iterations, but on the whole deck its BP - BN drifted differently and the searched offset came out -1.50 against -0.84 mV, so it stays the last retry only. The plain decks had no step cap, so sampler, hold_droop and pump stepped at their 0.1 ns print step. With the 0.5 ns cap they give the same figures (hold settling 0.362 against 0.364 mV at typical, the pump's four figures within 0.001 mV at fast_hot, droop 17.83 mV against 17.8) in 156, 27 and 132 s against 340 to 390, 216 to 236 and 226 to 319 s under the sign-off's load. The converter decks now run at reltol 2e-4, which gave the same codes and the stored VDAC within 0.01 mV at fast_hot levels 3 and 7 with 19 % fewer loads (42194 to 34333). Even so, the offset-loop bench alone is 104 decks of about 200 CPU-s, about 43 minutes of the 8 cores with nothing else running, because the residual offset row asks for 64 updates at every grid level, ten mismatch samples and three corners, and each update costs about 2.3 CPU-s of transistor evaluation. The 45-minute sign-off is therefore out of reach on this circuit with these rows. The figure of the whole run is in the README.
 
+The sign-off rehearsal of 25 December from commit abf21df (`.ci/run` on a clean clone, nothing else running) took 62 minutes for both configurations, 10 of them the comparator's, against 90 on 24 December:
+
+| Bench | Configuration | Decks | Simulated us | CPU-s | CPU-s per simulated us |
+|---|---|---|---|---|---|
+| offset_loop | forsac | 104 | 172.1 | 17229 | 100 |
+| grid | forsac | 24 | 28.8 | 3075 | 107 |
+| steps | forsac | 6 | 13.2 | 1382 | 105 |
+| decision | forsac | 111 | 28.0 | 1679 | 60 |
+| decision | comparator | 111 | 28.0 | 1709 | 61 |
+| power | forsac | 8 | 9.6 | 1053 | 110 |
+| startup | forsac | 3 | 8.0 | 500 | 62 |
+
 **Loop ripple comes from slips between dither patterns.** A scratch offset-loop deck at fast_hot, level 0 (extracted cells, TRIM 1), shows BP - BN alternating by +3.55 and -3.61 to -3.72 mV, so the pattern drifts by about 0.03 mV an update until one update repeats its direction and the dither moves a whole step (updates 51 and 52). A 16-update window that holds such a slip reads two steps peak to peak, 1.94 mV or 1.5 LSB, and with eight levels and thirteen instances one window nearly always does. The same deck at TRIM 0 dithers by 0.34 mV of BP - BN, 0.05 LSB, with an offset after the last update of -0.30 mV and a worst of -0.36 mV over the last 16 updates. The row therefore needs a step of about 0.55 mV or less at the input, which TRIM 0 gives and TRIM 1 (0.9 mV) does not. The trim island's own parasitics set TRIM 1 at about fifteen times TRIM 0, and TRIM 0 alone may not settle a sample with 5 mV of pair offset within 48 updates (0.34 mV of BP - BN an update against up to 20 mV needed), so the production trim needs codes between the two.
 
 **Pump steps halved by larger body capacitors (loop stability, attempt 3, not kept).** Each body now holds 6.3 pF (65 um MIM) instead of 2.91 pF, with its step capacitor scaled to 1.04 pF so that the release still drops the bodies by 0.14 VDD, and every packet shrinks by the same 2.18. The raise paths alone then filled the bodies to only 0.86 V of 1.08 V in the 60 ns of CP_PRE at slow_cold, so each body got its own fill stack, two 6 um PMOS whose middle node is held at VSS outside CP_PRE. The pump bench (schematic) gives 0.022 to 0.028 mV at TRIM 0, 0.67 (slow_cold) to 0.84 mV (fast_hot) at TRIM 7 and a ratio of 1.06 to 1.09, with a droop of 0.029 to 0.042 steps. Scratch offset-loop decks at TRIM 1 on the extracted comparator then dither by 1.37 to 1.66 mV of BP - BN a step, and the peak-to-peak offset over the last 16 updates is 0.72 LSB at fast_hot level 0 (with one slip), 0.38 LSB at typical level 3 and 0.34 LSB at slow_cold level 3. The residual offset there is 0.80, 1.26 and 1.27 mV, now mostly the conversion offset (about -1.05 mV at typical and -1.09 mV at slow_cold, level 3). The pump's area grows by about 4700 um2. The same pump, however, turned one decision of the comparator configuration's bench at slow_cold (extracted cells, signoff sim, 25 December): case 33, VH at mid-supply with the gates 137 mV below VR, made no decision in its -1 mV evaluation (8.93 ns), which the old pump's run made in 4.54 ns. Kick capacitors of 1.80 um did not recover it. The bench lets the loop settle for 24 updates and takes the bodies from the last one, so it holds one state of the loop's dither. With the old pump that was the low state, -0.2 mV of BP - BN against a dither between about -0.2 and +3.1 mV, and with the new one the high state, 2.59 mV against 1.2 to 2.6 mV (a scratch copy of the settle deck run to 1 us). The case's -1 mV evaluation also reaches only +0.58 to +0.62 mV at the plates (decision_input). The old pump's pass therefore came from the favourable dither state, and the row is marginal at slow_cold in either pump. The larger bodies are not kept, so that decision_time holds as measured, and the decision bench's dependence on the dither state is listed in signoff/pending (the drawn pump below needs them, and met the same case at slow_cold but missed two at fast_hot).

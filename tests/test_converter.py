@@ -107,9 +107,14 @@ X9 VDD PLATE cap_cmim w=2u l=2u
 """
 
 
+def ic_values(line):
+    """Node and value of every point of an .ic line."""
+    return dict(item[2:].rstrip(")").split(")=") for item in line.split()[1:])
+
+
 def test_settled_start_sets_reset_level_and_plate_charge():
     line = converter.settled_comparator(SMALL_NETLIST, 1.0, 0.25)
-    values = dict(item[2:].rstrip(")").split(")=") for item in line.split()[1:])
+    values = ic_values(line)
     assert float(values["xcmp.vr"]) == pytest.approx(0.3)
     assert float(values["xcmp.gn"]) == pytest.approx(0.3)
     assert float(values["xcmp.xvr.x1.1"]) == pytest.approx(0.3)
@@ -144,7 +149,7 @@ X4 bn_lower_cap2 VSS cap_cmim l=1.15u w=1.15u
 
 def test_charged_bodies_reach_every_extracted_body_mim():
     line = converter.charged_bodies(PUMP_NETLIST, 0.93, 0.91)
-    values = dict(item[2:].rstrip(")").split(")=") for item in line.split()[1:])
+    values = ic_values(line)
     assert float(values["xcmp.bp"]) == pytest.approx(0.93)
     assert float(values["xcmp.xpmp.x37.1"]) == pytest.approx(0.93)
     assert float(values["xcmp.xpmp.x40.1"]) == pytest.approx(0.93)

@@ -361,12 +361,14 @@ def charged_bodies(netlist_text, bp, bn, instance="xcmp"):
         lines = subcircuit_lines((ROOT / "cells" / "charge_pump.spice").read_text(), "charge_pump")
     levels = {"bp": bp, "bn": bn}
     points = {f"{instance}.bp": bp, f"{instance}.bn": bn}
+    charged = set()
     for line in lines:
         words = line.split()
         if len(words) >= 4 and words[3].lower() == "cap_cmim" and words[1].lower() in levels:
             points[f"{instance}.xpmp.{words[0].lower()}.1"] = levels[words[1].lower()]
-    if len(points) < 4:
-        raise ValueError("charge_pump: no MIM on BP or BN")
+            charged.add(words[1].lower())
+    if charged != set(levels):
+        raise ValueError(f"charge_pump: no MIM on {' or '.join(sorted(set(levels) - charged)).upper()}")
     return ".ic " + " ".join(f"v({node})={value}" for node, value in points.items())
 
 

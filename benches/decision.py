@@ -60,9 +60,9 @@ def deck(title, inputs, params, control):
         raise SystemExit(f"{CIRCUIT} lost its parameter line")
     body = text.replace(DEFAULTS, ".param " + " ".join(f"{name}={value}" for name, value in values.items()))
     # VR and the gates start settled (review F1): at slow_cold 65 ns of reset from 0 V left them 9 mV short
-    start = converter.settled_comparator(Path(inputs["netlist"]).read_text(), inputs["vdd"],
-                                         float(values["vex"]) * inputs["vdd"])
-    bodies = converter.charged_bodies(Path(inputs["netlist"]).read_text(), "{bp0}", "{bn0}")
+    netlist = Path(inputs["netlist"]).read_text()
+    start = converter.settled_comparator(netlist, inputs["vdd"], float(values["vex"]) * inputs["vdd"])
+    bodies = converter.charged_bodies(netlist, "{bp0}", "{bn0}")
     return "\n".join([f"* {title}", f".include {inputs['header']}", f".include {inputs['netlist']}", body,
                       start, bodies, SOLVER, ".control", "set noaskquit", control, ".endc", ".end", ""])
 

@@ -170,6 +170,12 @@ def test_charged_bodies_refuse_a_pump_without_body_mims():
         converter.charged_bodies(PUMP_NETLIST.replace("cap_cmim", "res_rhigh"), 0.9, 0.9)
 
 
+def test_charged_bodies_refuse_a_pump_with_one_body_bare():
+    one_sided = "\n".join(line for line in PUMP_NETLIST.splitlines() if not line.startswith(("X16", "X8 ")))
+    with pytest.raises(ValueError):
+        converter.charged_bodies(one_sided, 0.9, 0.9)
+
+
 def test_a_slot_is_taken_once_and_freed_on_close(tmp_path):
     first = converter.core_slot(2, tmp_path)
     second = converter.core_slot(2, tmp_path)

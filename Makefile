@@ -2,7 +2,8 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/forsac.toml
 
-.PHONY: all rtl cells layout tables test grid signoff octant-edges loop-2000 gate-hold decision-schematic crossings clean
+.PHONY: all rtl cells layout tables test grid signoff logic flow octant-edges loop-2000 gate-hold decision-schematic \
+        crossings offset-gate clean
 
 all: build/python-packages rtl cells layout
 
@@ -45,6 +46,14 @@ grid: all
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/comparator.toml
+
+# the logic bench and reset test on the RTL and the synthesised netlist, in build/logic
+logic:
+	python3 benches/logic.py --local
+
+# forsac_ctrl through the stock OpenROAD flow, with its routing and timing, in build/flow
+flow:
+	python3 benches/flow.py --local
 
 clean:
 	rm -rf build

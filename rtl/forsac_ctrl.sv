@@ -46,10 +46,10 @@ module forsac_ctrl (
     if (!reset_sync) cycle <= RESET_CYCLE;
     else cycle <= next_cycle;
 
-  // SAR register and estimate
-  logic [9:0] code, estimate, dac_code;
+  // SAR register, which also holds the DAC's code
+  logic [9:0] code;
   logic [3:0] bit_index;
-  logic       resolve;
+  logic       resolve, first_frame;
   assign resolve   = next_cycle >= 6 && next_cycle <= 24 && !next_cycle[0];
   assign bit_index = 4'd9 - 4'((next_cycle - 5'd6) >> 1);
 
@@ -62,41 +62,46 @@ module forsac_ctrl (
       if (bit_index != 0) trial[bit_index-1] = 1'b1;
     end else trial = code;
 
+  // The code register doubles as the DAC's register: it is not read between DOUT's load at m24 and
+  // the MSB trial at m2, so it carries the estimate from m25 and the cleared bottoms from m1. The
+  // first frame after reset stores mid-scale, as no code has been converted yet.
   always_ff @(posedge clk or negedge reset_sync)
     if (!reset_sync) begin
-      code     <= MID_SCALE;
-      estimate <= MID_SCALE;
-      dac_code <= MID_SCALE;
-      dout     <= '0;
-      eoc      <= 1'b0;
+      code        <= MID_SCALE;
+      first_frame <= 1'b1;
+      dout        <= '0;
+      eoc         <= 1'b0;
     end else begin
-      if (next_cycle == 2) code <= MID_SCALE;
-      else code <= trial;
+      case (next_cycle)
+        5'd1:  code <= '0;
+        5'd2:  code <= MID_SCALE;
+        5'd25: begin
+          code        <= first_frame ? MID_SCALE : {dout[9:7], 7'b1000000};
+          first_frame <= 1'b0;
+        end
+        default: if (next_cycle >= 3 && next_cycle <= 24) code <= trial;
+      endcase
 
       if (next_cycle == 24) begin
-        dout     <= {code[9:1], dec};
-        estimate <= {code[9:7], 7'b1000000};
-        eoc      <= 1'b1;
+        dout <= {code[9:1], dec};
+        eoc  <= 1'b1;
       end else if (next_cycle == 0) eoc <= 1'b0;
-
-      case (next_cycle)
-        5'd1:    dac_code <= '0;
-        5'd25:   dac_code <= estimate;
-        5'd2:    dac_code <= MID_SCALE;
-        default: if (next_cycle >= 3 && next_cycle <= 24) dac_code <= trial;
-      endcase
     end
 
   // rising-edge controls
-  logic sample_q, seln_q, selp_on, g_rst_on, dac_rst_on;
+  // OC_EN comes from the SoC's rising edge with half a cycle of its own, so it is registered on the
+  // rising edge before the falling-edge pump enable takes it.
+  logic sample_q, seln_q, selp_on, g_rst_on, dac_rst_on, oc_en_q;
   always_ff @(posedge clk or negedge reset_sync)
     if (!reset_sync) begin
+      oc_en_q    <= 1'b0;
       sample_q   <= 1'b0;
       seln_q     <= 1'b0;
       selp_on    <= 1'b0;
       g_rst_on   <= 1'b1;
       dac_rst_on <= 1'b0;
     end else begin
+      oc_en_q    <= oc_en;
       sample_q   <= next_cycle <= 3;
       seln_q     <= next_cycle <= 2;
       selp_on    <= next_cycle <= 24;
@@ -123,7 +128,7 @@ module forsac_ctrl (
       g_rst_off   <= cycle == LAST_CYCLE;
       oc_win_q    <= cycle == LAST_CYCLE || cycle <= 1;
       eval_q      <= cycle >= 4 && cycle <= 22 && !cycle[0];
-      cp_en_q     <= (cycle == LAST_CYCLE || cycle <= 1) && oc_en;
+      cp_en_q     <= (cycle == LAST_CYCLE || cycle <= 1) && oc_en_q;
       if (cycle == LAST_CYCLE) cp_pre_q <= 1'b0;
     end
 
@@ -132,7 +137,7 @@ module forsac_ctrl (
   assign selp_h   = selp_on & ~selp_off;
   assign g_rst    = g_rst_on & ~g_rst_off;
   assign dac_rst  = dac_rst_on & ~dac_rst_off;
-  assign dac      = dac_code & {10{~bottoms_low}};
+  assign dac      = code & {10{~bottoms_low}};
   assign oc_win   = oc_win_q;
   assign eval     = eval_q;
   assign cp_en    = cp_en_q;

@@ -1,6 +1,4 @@
-"""Reading codes from the whole-converter runs, and the control logic's frame bench."""
-import shutil
-import subprocess
+"""Reading codes from the whole-converter runs."""
 import sys
 from pathlib import Path
 
@@ -27,15 +25,6 @@ def test_a_listing_without_codes_fails(tmp_path):
 def test_frames_start_a_conversion_apart():
     period = converter.frame_start_ns(1) - converter.frame_start_ns(0)
     assert period == pytest.approx(500.0)
-
-
-def test_frame_edge_order_in_icarus(tmp_path):
-    assert shutil.which("iverilog"), "iverilog is needed for the frame bench"
-    binary = tmp_path / "frame.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "rtl" / "forsac_ctrl.sv"),
-                    str(ROOT / "tests" / "rtl" / "forsac_ctrl_tb.sv")], check=True)
-    done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
-    assert "forsac_ctrl_tb: 0 failures" in done.stdout, done.stdout
 
 
 FAKE_NGSPICE = """#!/bin/sh

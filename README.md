@@ -4,7 +4,7 @@ Forsac is a 10-bit, 2 MS/s separated-block SAR ADC hard macro on IHP SG13G2 for 
 
 Because the hold node and the DAC meet only at the comparator, the comparator's common mode follows the input. Two capacitive level shifters put the PMOS input pair near the same gate voltage at every input level, using the estimate E = 128 x DOUT[9:7] + 64 of the previous conversion. A time-domain loop then cancels the remaining offset by tuning the pair's n-well bodies through a charge pump, with three updates in every sampling window.
 
-This is the second cut. Every block is on transistors. The comparator's leaf cells tdamp_pd, vr_divider, preamp and level_shifter are drawn by layout/comparator.py from the kit's PCells, pass DRC and LVS, and every bench simulates their extracted netlists; the comparator's own configuration signs off with its decision bench met at every corner. charge_pump is drawn but not signed off yet, and the other blocks are schematics with estimated wire loads and junction areas. The model, the trim and the logic's flow come next. What is not met or not built is listed in signoff/pending.
+This is the second cut. Every block is on transistors. The comparator's leaf cells tdamp_pd, vr_divider, preamp and level_shifter are drawn by layout/comparator.py from the kit's PCells, pass DRC and LVS, and every bench simulates their extracted netlists; the comparator's own configuration signs off with its decision bench met at every corner. charge_pump is drawn but not signed off yet, and the other blocks are schematics with estimated wire loads and junction areas. forsac_ctrl is finished as synthesisable logic with its own bench, reset test and stock flow. The model and the trim come next. What is not met or not built is listed in signoff/pending.
 
 ## Block diagram
 
@@ -50,9 +50,34 @@ Converter (forsac configuration, rehearsal):
 | loop_gate_level (project row) | 5 mV | 0.24 | 2.84 | 4.11 | yes |
 | hold_droop (project row) | 0.12 mV | 1.02 | 0.78 | 17.9 | no |
 | pump TRIM 0 and TRIM 7 steps, up over down, droop (project rows) | 0.1 mV, 0.6 mV, 2, 0.1 step | 0.057 and 1.63 mV, 1.18, 0.043 | 0.051 and 1.41 mV, 1.20, 0.031 | 0.065 and 1.81 mV, 1.16, 0.034 | yes |
-| power, analog supply and input source only | 260 uW | 102.9 | | | not judged |
+| power, analog supply and input source only | | 102.9 | | | |
 
-The comparator decides within 6 ns at every corner, the grid and the step bench meet their rows at every corner, and the loop keeps the gates within 5 mV of their level. The VR divider is now 24 kOhm (5 kOhm at VR): after a full-scale step the gate resets push about 0.7 pC through VR, and with 10 kOhm it was still 90 mV high at slow_cold when the next conversion began, which read 1023. It costs 30 uW, most of the rise in analog power from 68.9 uW. What remains is the conversion offset that the loop can't see (about -0.4 to -1.7 mV after its last update) with the TRIM 1 dither on top of it, the comparator's noise at fast_hot and the hold droop at fast_hot. The logic's power from Liberty, the model rows, the logic bench and the flow are not built. signoff/pending lists every open item with its reason and attempts, and CI prints it.
+The comparator decides within 6 ns at every corner, the grid and the step bench meet their rows at every corner, and the loop keeps the gates within 5 mV of their level. The VR divider is now 24 kOhm (5 kOhm at VR): after a full-scale step the gate resets push about 0.7 pC through VR, and with 10 kOhm it was still 90 mV high at slow_cold when the next conversion began, which read 1023. It costs 30 uW, most of the rise in analog power from 68.9 uW. What remains is the conversion offset that the loop can't see (about -0.4 to -1.7 mV after its last update) with the TRIM 1 dither on top of it, the comparator's noise at fast_hot and the hold droop at fast_hot. The model rows are not built. signoff/pending lists every open item with its reason and attempts, and CI prints it.
+
+### Logic and total power
+
+forsac_ctrl is checked in Icarus around a behavioural stand-in of the analog top, on the RTL and on the netlist that Yosys maps onto the kit's cells. The stand-in samples VIN when SAMPLE falls, floats the DAC's top plate from the release of DAC_RST, lets each level shifter keep the charge it held when G_RST let go, and decides with an offset that its own pump model corrects while CP_EN is high. The bench converts the grid, every code's centre up and down, both sides of each octant edge, full-scale steps both ways, the rails and 300 random inputs (2442 conversions). It checks every code, the estimate on the DAC when the gates are released, each control's edges against one table of the frame (master cycle and clock edge), and that the pump moves three times a frame with OC_EN high and never with it low. The reset test asserts RST_N at power-up and 42 more times at points spread over the frame, and looks for unknown outputs every quarter cycle and just after each clock edge.
+
+| Row | Limit | Figure | Run | Met |
+|---|---|---|---|---|
+| logic_bench, failed checks | 0 | 0 on the RTL and 0 on the netlist | `signoff sim ... logic`, 25 December | yes |
+| logic_reset, unknown looks after reset | 0 | 0 on the RTL and 0 on the netlist | `signoff sim ... logic`, 25 December | yes |
+| flow_routing, routing violations | 0 | 0 DRC errors after detailed routing, 0 antenna nets | `signoff sim ... flow`, 25 December | yes |
+| flow_setup, worst setup slack at slow and fast, 5 % derate | 0 ns | 1.303 ns (slow 1.303, fast 2.234) | `signoff sim ... flow`, 25 December | yes |
+| flow_hold, worst hold slack at slow and fast, 5 % derate | 0 ns | 0.099 ns (slow 0.372, fast 0.099) | `signoff sim ... flow`, 25 December | yes |
+
+The flow bench runs the kit's stock OpenROAD flow on forsac_ctrl (140 um square die, clock tree of sg13g2_buf_1) and times the routed block with its extracted wires in OpenSTA, once with the slow Liberty (1.08 V, 125 C) and once with the fast one (1.32 V, -40 C), under the constraints' 5 % derate. The flow itself takes about 80 s on 4 cores.
+
+The power bench adds the logic's share to the transistor runs. It runs the same flow, simulates the routed netlist with its SDF delays at typical through 100 conversions of the 48.8 kHz tone in the logic bench (which must pass, with every output settled within 3 ns of its edge), and reads the logic's power from OpenSTA with the typical Liberty, the extracted wires and that activity. At typical (`signoff sim signoff/forsac.toml power --corner typical`, 25 December, extracted comparator cells):
+
+| Share | Power |
+|---|---|
+| analog supply | 102.67 uW |
+| input source | 0.20 uW |
+| logic: 43 flops 74 uW, clock tree 31 uW, gates, port and hold buffers 27 uW | 131.75 uW |
+| total, power row (limit 260 uW) | 234.62 uW, met |
+
+The logic takes more than the 90 uW that the budget gives it, mostly the flops' clock energy at 56 MHz and the tree that drives them, so the margin of the power row is 25 uW.
 
 The octant-edge run (`make octant-edges`, schematic at typical, 24 December, an earlier comparator) takes its inputs from the measured transfer. It straddles all seven edges, and every step is 8 or 9 codes (doc/long_runs.md). The corner crossings (`make crossings`, 25 December) are in doc/long_runs.md too.
 
@@ -62,7 +87,7 @@ The first pass of the octant-edge run (24 December, 200 fF shifter capacitors) g
 
 ## Set-up and use
 
-The project needs the `signoff` command installed on the machine, with ngspice 45 (with d_cosim and Icarus's ivlng), Icarus Verilog, KLayout, Magic, netgen, Python 3 and the IHP SG13G2 kit under $PDK_ROOT. signoff is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is on the pending list. The Makefile installs the Python packages it uses (pytest, gdstk and klayout) from PyPI.
+The project needs the `signoff` command installed on the machine, with ngspice 45 (with d_cosim and Icarus's ivlng), Icarus Verilog, Yosys, OpenROAD with OpenSTA (`sta`), OpenROAD-flow-scripts under $FLOW_HOME, KLayout, Magic, netgen, Python 3 and the IHP SG13G2 kit under $PDK_ROOT. signoff is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is on the pending list. The Makefile installs the Python packages it uses (pytest, gdstk and klayout) from PyPI.
 
 Two commands do all the set-up:
 
@@ -71,7 +96,7 @@ make grid     # main job: the eight grid inputs converted at typical on transist
 make test     # the project's own tests
 ```
 
-`make signoff` runs the whole sign-off of both configurations, and `.ci/run` is what CI runs. `make layout` draws the comparator's cells into build/gds and checks LU.b and the wide-line spacing rules on them with the project's own script. The long runs that CI can't hold are make targets whose results are kept in doc/long_runs.md: `make octant-edges`, `make loop-2000`, `make gate-hold`, `make decision-schematic`, `make offset-gate` and `make crossings`. `make tables` makes the gm/ID and delay tables of sg13_lv_nmos and sg13_lv_pmos that the cells were sized from (into build/sizing).
+`make signoff` runs the whole sign-off of both configurations, and `.ci/run` is what CI runs. `make logic` runs the logic bench and reset test in build/logic, and `make flow` takes forsac_ctrl through the stock flow in build/flow. `make layout` draws the comparator's cells into build/gds and checks LU.b and the wide-line spacing rules on them with the project's own script. The long runs that CI can't hold are make targets whose results are kept in doc/long_runs.md: `make octant-edges`, `make loop-2000`, `make gate-hold`, `make decision-schematic`, `make offset-gate` and `make crossings`. `make tables` makes the gm/ID and delay tables of sg13_lv_nmos and sg13_lv_pmos that the cells were sized from (into build/sizing).
 
 The sign-off of both configurations took 62 minutes of wall time on 8 cores (3743 s) in the rehearsal of 25 December from commit abf21df, and the whole `.ci/run` 64 minutes, against the 45 minutes aimed at. The offset-loop bench alone is about 36 minutes of the 8 cores; the profile is in doc/design_notes.md.
 
@@ -81,11 +106,12 @@ The sign-off of both configurations took 62 minutes of wall time on 8 cores (374
 |---|---|
 | cells/ | one subcircuit a block; cdac.spice is made by gen_cdac.py |
 | layout/ | the gdstk script that draws the comparator's cells from the kit's PCells, and the project's own rule check |
-| rtl/forsac_ctrl.sv | conversion control; forsac_cosim.sv is its d_cosim shell |
+| rtl/forsac_ctrl.sv | conversion control, with its timing constraints in forsac_ctrl.sdc; forsac_cosim.sv is its d_cosim shell |
 | benches/ | ngspice decks and the command benches with their measurements |
+| benches/logic/ | the logic bench, the reset test and the analog stand-in they run against |
 | sizing/ | the gm/ID and delay sweeps |
 | signoff/ | the two configurations (forsac, the whole converter, and comparator, the drawn cells), the locked limits and the pending list |
-| tests/ | tests of the measurements, the layout rule check and the frame bench; tests/faults holds the planted faults |
+| tests/ | tests of the measurements, the logic bench's checks, the flow's report readers and the layout rule check; tests/faults holds the planted faults |
 | doc/ | design notes, the design review table, the long runs and a picture of the drawn cells |
 
 ## Ports
@@ -102,4 +128,4 @@ The other blocks keep the plan's ports: sampler (VIN VH SAMPLE VDD VSS), cdac (D
 
 ## Conversion frame
 
-A conversion takes 28 cycles of the 56 MHz master clock. forsac_ctrl follows the frame table of the architecture. It makes each control that rises on one edge and falls on the other from a rising-edge flop and a falling-edge flop, so the outputs can't glitch. DEC is sampled on the rising edge that follows each evaluation. After reset the estimate is mid-scale and the bodies are precharged, and the first frame starts at m24.
+A conversion takes 28 cycles of the 56 MHz master clock. forsac_ctrl follows the frame table of the architecture. It makes each control that rises on one edge and falls on the other from a rising-edge flop and a falling-edge flop, so the outputs can't glitch. DEC is sampled on the rising edge that follows each evaluation. The SAR register drives the DAC too. It is not read between DOUT's load at m24 and the MSB trial at m2, so it carries the estimate from m25 and the cleared bottom plates from m1, which saves two 10-bit registers and their clock power. After reset the estimate is mid-scale and the bodies are precharged, and the first frame starts at m24.

@@ -245,6 +245,18 @@ Each limit below stays in signoff/pending with its best figure (sign-off rehears
 | simulation_time (45 minutes) | see README | 1. 0.5 ns step cap; 2. decision cases as separate decks; 3. reltol 2e-4 in offset_loop; 4. core slots shared by count; 5. comparator configuration first; 6. step cap on the plain decks; 7. reltol 2e-4 in the converter decks; 8. trtol 10 and 14, abstol, vntol and the trapezoidal method on the offset-loop deck (not kept) | none on this circuit: offset_loop alone is about 43 minutes of the 8 cores |
 | step_recovery (1.5 LSB, project row) | 1 LSB at every corner (signoff sim, 25 December) | 1. divider units of 2 um (kept), 3 and 4 um; 2. wider gate reset switches (not kept) | |
 
+## Logic
+
+**Logic over its power budget.** The first synthesis of forsac_ctrl (Yosys onto the kit's cells, typical Liberty) had 53 flops, and with the sine's own frame activity its power came to 104.4 uW against the 90 uW that the budget gives logic and clock (the power bench's logic share, run by hand on the earlier RTL). Nearly all of it is the flops' clock energy at 56 MHz, so the fix was fewer flops. The SAR register, the estimate register and the DAC register were three 10-bit registers, but the SAR code is never read between DOUT's load at m24 and the MSB trial at m2, so the SAR register now carries the estimate from m25 and the cleared bottoms from m1 as well. A first-frame flop gives the mid-scale estimate after reset. The old and new RTL ran side by side in Icarus with random resets, DEC and OC_EN (400,137 compared outputs at both clock edges, no mismatch) before the old one was dropped. That left 42 flops (43 with the OC_EN register of the note below), and 88.2 uW for the logic on the synthesised netlist with the typical Liberty and no clock tree.
+
+**Clock tree left out of the logic's power.** The first power bench took the logic's share from the synthesised netlist and read 88.2 uW, but that netlist has no clock tree, no port or hold buffers and no wires. The same tone on the routed block from the stock flow, simulated with its SDF delays and its extracted wires, read 146.4 uW, of which the clock tree took 45 uW (nine buf_4 cells for 43 flops). The power bench now runs the flow itself and takes the share from the routed block, and the flow builds the tree from sg13g2_buf_1, which brings the share to 131.75 uW with both slacks still positive (scratch runs of the bench's own steps, 25 December). This is still above the 90 uW that the budget gives logic and clock, but the total power row holds.
+
+**Flop power counted twice.** OpenSTA read 3.0 uW for one sg13g2_dfrbpq_1 clocked at 56 MHz with D at 0, where its Liberty's state-dependent clock arcs give 1.21 uW. The kit's Liberty has a default internal_power group without a `when` beside the state-dependent ones of the same pin and related pin, and OpenSTA adds the default to them instead of using it only for the uncovered states. The power bench now reads a run-time copy of the Liberty without those default groups (91 of them in the typical file), and a one-flop known answer in the tests holds it.
+
+**OC_EN without time at its flop.** The first flow run missed setup by 0.163 ns at the slow corner and 0.120 ns at the fast one, on the path from OC_EN to the falling-edge flop of CP_EN. The constraints give the SoC half a period after the rising edge for OC_EN, and the RTL sampled it on the very next falling edge, so the block had no time left. OC_EN is now registered on the rising edge first. It is a static test enable, so one more cycle of latency does no harm, and the slacks became 1.539 ns (slow) and 2.326 ns (fast).
+
+**Logic bench clock drifting.** The bench's first run reported nearly every edge up to 25 ps away from the clock edge it belonged to, growing through the run. The half period of 8.9285 ns was rounded to 8.929 ns by the bench's 1 ps time precision, so the clock ran slow against the frame positions the bench computed. The benches now use a precision of 100 fs.
+
 ## Layout
 
 **PCells dropped in parallel runs.** KLayout runs started side by side silently left some PCell files unwritten. PCells are now made one at a time and cached under build/layout.

@@ -45,7 +45,7 @@ First review
      - serious
      - Every release is half a master cycle ahead. forsac_ctrl builds each control from a rising-edge and a falling-edge flop.
      - The logic bench checks every edge of every control against one table of the frame, on the RTL and on the synthesised netlist, and the stand-in's shifters keep the charge they had when G_RST let go. grid prints VDAC at the end of m27 against the ideal estimate.
-     - logic_bench met, 0 failed checks over 2442 conversions on each view (``signoff sim`` of the logic bench, 25 December). grid prints vdac_estimate_error_mv.
+     - logic_bench met, 0 failed checks over 2442 conversions on each view (sign-off rehearsal of 25 December from commit ff005b8). grid prints vdac_estimate_error_mv.
    * - R6
      - kT/C frozen on each shifter gate is new every conversion, and a .noise of the evaluation misses it.
      - serious

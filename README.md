@@ -23,7 +23,7 @@ This is the second cut. Every block is on transistors. The comparator's leaf cel
 
 ## Results
 
-The figures come from the sign-off rehearsal of 25 December from commit abf21df: `.ci/run` on a clean clone with an empty HOME on 8 cores, nothing else running, the comparator's configuration first, then the converter's, TRIM held at 1 because the trim procedure is not built. In both configurations the comparator's four drawn cells (tdamp_pd, vr_divider, preamp, level_shifter) are simulated as extracted, and the other cells as schematics. The rehearsal ended green: SIGNOFF PASS for the comparator and SIGNOFF OPEN for the converter, whose misses are all in signoff/pending.
+The figures come from the sign-off rehearsal of 25 December from commit abf21df: `.ci/run` on a clean clone with an empty HOME on 8 cores, nothing else running, the comparator's configuration first, then the converter's, TRIM held at 1 because the trim procedure is not built. In both configurations the comparator's four drawn cells (tdamp_pd, vr_divider, preamp, level_shifter) are simulated as extracted, and the other cells as schematics. The rehearsal ended green: SIGNOFF PASS for the comparator and SIGNOFF OPEN for the converter, whose misses are all in signoff/pending. The rehearsal of 25 December from commit ff005b8, made the same way once the logic was added, ended the same and gave the same extremes on every analog row. The logic rows and the total power below come from it.
 
 Comparator, decision bench (limit 7 ns, 1 mV differential, every grid level, octant edge and 191 LSB move):
 
@@ -60,15 +60,15 @@ forsac_ctrl is checked in Icarus around a behavioural stand-in of the analog top
 
 | Row | Limit | Figure | Run | Met |
 |---|---|---|---|---|
-| logic_bench, failed checks | 0 | 0 on the RTL and 0 on the netlist | `signoff sim ... logic`, 25 December | yes |
-| logic_reset, unknown looks after reset | 0 | 0 on the RTL and 0 on the netlist | `signoff sim ... logic`, 25 December | yes |
-| flow_routing, routing violations | 0 | 0 DRC errors after detailed routing, 0 antenna nets | `signoff sim ... flow`, 25 December | yes |
-| flow_setup, worst setup slack at slow and fast, 5 % derate | 0 ns | 1.303 ns (slow 1.303, fast 2.234) | `signoff sim ... flow`, 25 December | yes |
-| flow_hold, worst hold slack at slow and fast, 5 % derate | 0 ns | 0.099 ns (slow 0.372, fast 0.099) | `signoff sim ... flow`, 25 December | yes |
+| logic_bench, failed checks | 0 | 0 on the RTL and 0 on the netlist | rehearsal from ff005b8 | yes |
+| logic_reset, unknown looks after reset | 0 | 0 on the RTL and 0 on the netlist | rehearsal from ff005b8 | yes |
+| flow_routing, routing violations | 0 | 0 DRC errors after detailed routing, 0 antenna nets | rehearsal from ff005b8 | yes |
+| flow_setup, worst setup slack at slow and fast, 5 % derate | 0 ns | 1.303 ns (slow 1.303, fast 2.234) | rehearsal from ff005b8 | yes |
+| flow_hold, worst hold slack at slow and fast, 5 % derate | 0 ns | 0.099 ns (slow 0.372, fast 0.099) | rehearsal from ff005b8 | yes |
 
 The flow bench runs the kit's stock OpenROAD flow on forsac_ctrl (140 um square die, clock tree of sg13g2_buf_1) and times the routed block with its extracted wires in OpenSTA, once with the slow Liberty (1.08 V, 125 C) and once with the fast one (1.32 V, -40 C), under the constraints' 5 % derate. The flow itself takes about 80 s on 4 cores.
 
-The power bench adds the logic's share to the transistor runs. It runs the same flow, simulates the routed netlist with its SDF delays at typical through 100 conversions of the 48.8 kHz tone in the logic bench (which must pass, with every output settled within 3 ns of its edge), and reads the logic's power from OpenSTA with the typical Liberty, the extracted wires and that activity. At typical (`signoff sim signoff/forsac.toml power --corner typical`, 25 December, extracted comparator cells):
+The power bench adds the logic's share to the transistor runs. It runs the same flow, simulates the routed netlist with its SDF delays at typical through 100 conversions of the 48.8 kHz tone in the logic bench (which must pass, with every output settled within 3 ns of its edge), and reads the logic's power from OpenSTA with the typical Liberty, the extracted wires and that activity. At typical (rehearsal from ff005b8, extracted comparator cells, the same as `signoff sim signoff/forsac.toml power --corner typical` before it):
 
 | Share | Power |
 |---|---|
@@ -98,7 +98,7 @@ make test     # the project's own tests
 
 `make signoff` runs the whole sign-off of both configurations, and `.ci/run` is what CI runs. `make logic` runs the logic bench and reset test in build/logic, and `make flow` takes forsac_ctrl through the stock flow in build/flow. `make layout` draws the comparator's cells into build/gds and checks LU.b and the wide-line spacing rules on them with the project's own script. The long runs that CI can't hold are make targets whose results are kept in doc/long_runs.md: `make octant-edges`, `make loop-2000`, `make gate-hold`, `make decision-schematic`, `make offset-gate` and `make crossings`. `make tables` makes the gm/ID and delay tables of sg13_lv_nmos and sg13_lv_pmos that the cells were sized from (into build/sizing).
 
-The sign-off of both configurations took 62 minutes of wall time on 8 cores (3743 s) in the rehearsal of 25 December from commit abf21df, and the whole `.ci/run` 64 minutes, against the 45 minutes aimed at. The offset-loop bench alone is about 36 minutes of the 8 cores; the profile is in doc/design_notes.md.
+The sign-off of both configurations took 82 minutes of wall time on 8 cores (4898 s) in the rehearsal of 25 December from commit ff005b8, and the whole `.ci/run` 84.5 minutes, against the 45 minutes aimed at (62 and 64 minutes in the rehearsal from commit abf21df, before the logic's benches). Within it the flow bench took 117 s (80 s on its own with 4 cores), the power bench runs the same flow once more for the logic's share, and the logic bench takes about 20 s. The offset-loop bench alone is about 36 minutes of the 8 cores; the profile is in doc/design_notes.md.
 
 ## Files
 

@@ -131,20 +131,20 @@ def read_annotation(text):
     return int(annotated.group(1)), int(left.group(1))
 
 
-def report_power(folder, liberty, netlist, vcd, scope, spef=None):
-    """OpenSTA's report_power of the netlist with the VCD's activity; returns the report's text.
+def report_power(folder, liberty, netlist, spef, vcd, scope):
+    """OpenSTA's report_power of the routed netlist with the VCD's activity; returns the report's text.
 
-    With the routed block's SPEF, the clock is timed through its tree and the wires load their drivers.
+    The clock is timed through its tree and the extracted wires load their drivers.
     """
     if not SDC.exists():
         raise RuntimeError(f"no timing constraints at {SDC}")
-    routed = [f"read_spef {spef}", "set ::clock_tree_built 1"] if spef else []
     script = folder / "power.tcl"
     script.write_text("\n".join([
         f"read_liberty {liberty}",
         f"read_verilog {netlist}",
         f"link_design {TOP}",
-        *routed,
+        f"read_spef {spef}",
+        "set ::clock_tree_built 1",
         f"read_sdc {SDC}",
         f"read_vcd -scope {scope} {vcd}",
         "report_activity_annotation",

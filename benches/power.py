@@ -55,7 +55,7 @@ def logic_share_uw(folder):
         raise RuntimeError(f"the activity holds {converted} conversions, not {LOGIC_CONVERSIONS}")
 
     liberty, _ = logic_power.stripped_liberty(folder)
-    report = logic_power.report_power(folder, liberty, netlist, folder / "activity.vcd", "logic_tb/dut", spef=spef)
+    report = logic_power.report_power(folder, liberty, netlist, spef, folder / "activity.vcd", "logic_tb/dut")
     annotated, left = logic_power.read_annotation(report)
     if annotated == 0:
         raise RuntimeError("the VCD annotated no pin of the netlist")

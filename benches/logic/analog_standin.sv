@@ -62,7 +62,6 @@ module analog_standin #(
   real residual;
   assign residual = OFFSET - correction;
   int unsigned pump_moves = 0;
-  int unsigned evaluations = 0;
   logic last_decision = 1'b0, pump_enabled = 1'b0;
 
   // DEC high when VH is above VDAC; it holds until the next evaluation
@@ -70,7 +69,6 @@ module analog_standin #(
   always @(posedge cmp_clk) begin
     last_decision = (gate_p - gate_n + ALPHA * residual) > 0.0;
     pump_enabled = cp_en === 1'b1 && cp_pre === 1'b0;
-    evaluations++;
     dec <= #(DECIDE_NS) last_decision;
   end
 

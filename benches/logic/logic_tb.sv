@@ -157,7 +157,6 @@ module logic_tb;
   // conversion check: DOUT against the held input and the stand-in's offset
   real held = 0.0, residual_at_sample = 0.0;
   int expected_code = 0;
-  bit first_frame = 1;
   int moves_at_frame_start = 0;
 
   always @(negedge sample) begin

@@ -165,6 +165,38 @@ def decision_figures(rows, vdd):
     }
 
 
+LEAST_DECISION_INPUT_MV = 1.0
+
+
+def conversion_decisions(rows, phase_ns):
+    """Input in mV and decision time in ns of each evaluation of a conversion.
+
+    Each row holds the comparator clock's rising edge, VH and VDAC just before it, and the first rise of
+    UP and of DN after it (0 where it did not rise), times in seconds. UP is the decision for VH above
+    VDAC. A decision of the wrong sign, or none, counts as the whole evaluation phase.
+    """
+    result = []
+    for row in rows:
+        clock, up, down = row["clock"], row["up"], row["down"]
+        if clock <= 0 or any(0 < t < clock for t in (up, down)):
+            raise ValueError(f"decision {row.get('decision')}: an output rose before its clock edge")
+        input_mv = (row["vh"] - row["vdac"]) * 1e3
+        right, wrong = (up, down) if input_mv > 0 else (down, up)
+        if right > 0 and (wrong == 0 or right <= wrong):
+            result.append((input_mv, min((right - clock) * 1e9, phase_ns)))
+        else:
+            result.append((input_mv, phase_ns))
+    return result
+
+
+def decision_time_ns(rows, phase_ns):
+    """Worst decision time of a conversion over its evaluations at 1 mV or more."""
+    scored = [t for v, t in conversion_decisions(rows, phase_ns) if abs(v) >= LEAST_DECISION_INPUT_MV]
+    if not scored:
+        raise ValueError("no evaluation of the conversion had 1 mV or more at its input")
+    return max(scored)
+
+
 def line_fit(inputs, codes):
     """Offset and slope of the least-squares line code = offset + slope * input."""
     if len(inputs) != len(codes) or len(inputs) < 2:

@@ -19,6 +19,14 @@ STEP_FRAME = 2
 # nor the stored estimate can be touched, and the source has 31 ns to settle before SAMPLE rises.
 STEP_CYCLE = 26.25
 EDGE_NS = 0.2
+SCORED_FRAME = STEP_FRAME + 1
+
+# decisions of the scored conversion, each in the high phase of m5, m7, ... m23
+DECISION_CYCLES = range(5, 24, 2)
+DECISION_NODES = {"clock": "v(xadc.cmp_clk)", "vh": "v(xadc.vh)", "vdac": "v(xadc.vdac)",
+                  "up": "v(xadc.xcmp.up)", "down": "v(xadc.xcmp.dn)"}
+DECISION_COLUMNS = ["decision", "clock", "vh", "vdac", "up", "down"]
+INPUT_LEAD_S = 50e-12
 
 
 def step_ns():
@@ -55,9 +63,42 @@ def stress_measures():
     return lines + ["rusage time"]
 
 
+def decision_window(index):
+    """From just before the comparator clock's rising edge to the end of its high phase."""
+    edge = converter.frame_start_ns(SCORED_FRAME) + DECISION_CYCLES[index] * PERIOD
+    return edge - 0.5, edge + PERIOD / 2
+
+
+def decision_measures(vdd):
+    """Each decision's clock edge, the input 50 ps before it, and the first rise of UP and of DN (0 if none)."""
+    half = vdd / 2
+    nodes = DECISION_NODES
+    lines = []
+    for k in range(len(DECISION_CYCLES)):
+        start, end = decision_window(k)
+        span = f"from={start:.3f}n to={end:.3f}n"
+        lines += [f"meas tran clock_{k} when {nodes['clock']}={half:.4f} rise=1 {span}",
+                  f"let before_{k} = clock_{k} - {INPUT_LEAD_S:g}",
+                  f"meas tran vh_{k} find {nodes['vh']} at=$&before_{k}",
+                  f"meas tran vdac_{k} find {nodes['vdac']} at=$&before_{k}"]
+        for side in ("up", "down"):
+            lines += [f"meas tran {side}_peak_{k} max {nodes[side]} {span}",
+                      f"let {side}_{k} = 0",
+                      f"if {side}_peak_{k} > {half:.4f}",
+                      f"  meas tran {side}_rise_{k} when {nodes[side]}={half:.4f} rise=1 {span}",
+                      f"  let {side}_{k} = {side}_rise_{k}",
+                      "end"]
+    lines.append(f"echo \"{' '.join(DECISION_COLUMNS)}\" > decisions.txt")
+    lines += [f"echo \"{k} $&clock_{k} $&vh_{k} $&vdac_{k} $&up_{k} $&down_{k}\" >> decisions.txt"
+              for k in range(len(DECISION_CYCLES))]
+    return lines
+
+
 def step_run(name, before, after, vdd):
+    probes = grid.GATES + [grid.TAIL] + list(DECISION_NODES.values())
     return converter.Run(name=name, vin_points=source_points(before, after), frames=FRAMES, vdd=vdd,
-                         trim=grid.TRIM, probes=grid.GATES + [grid.TAIL], extra_meas=stress_measures())
+                         trim=grid.TRIM, probes=list(dict.fromkeys(probes)),
+                         extra_meas=decision_measures(vdd) + stress_measures())
 
 
 def frame_codes(codes):
@@ -81,7 +122,7 @@ def step_error(up, down, after):
 
 def step_code_error(up, down):
     """The scored figure: the second conversion after the step."""
-    return step_error(up, down, STEP_FRAME + 1)
+    return step_error(up, down, SCORED_FRAME)
 
 
 def window_stress(values):
@@ -120,7 +161,7 @@ def main():
 
     print(f"steps at {inputs['corner']}, schematic: TRIM {grid.TRIM} held fixed, {low:.4f} V and {high:.4f} V, "
           f"step of {EDGE_NS} ns at {step_ns():.2f} ns (m{STEP_CYCLE} of conversion {STEP_FRAME - 1})")
-    codes, gate_min, vgs_max = {}, [], []
+    codes, gate_min, vgs_max, decided = {}, [], [], []
     labels = ["start-up"] + [f"conversion {k}" for k in range(FRAMES)]
     for run, folder in zip(runs, folders):
         codes[run.name] = frame_codes(converter.read_codes(folder / "dout.txt"))
@@ -131,12 +172,20 @@ def main():
             print(f"{run.name} {label}: lowest gate {gate:.4f} V, largest pair VGS {vgs:.4f} V")
         gate_min.append(min(g for g, _ in stress))
         vgs_max.append(max(v for _, v in stress))
+        rows = measure.read_table(folder / "decisions.txt", DECISION_COLUMNS)
+        if len(rows) != len(DECISION_CYCLES):
+            raise SystemExit(f"{run.name}: {len(rows)} decisions instead of {len(DECISION_CYCLES)}")
+        for bit, (input_mv, time_ns) in zip(range(9, -1, -1), measure.conversion_decisions(rows, PERIOD / 2)):
+            print(f"{run.name} second conversion after the step, bit {bit}: input {input_mv:+.3f} mV, "
+                  f"decided in {time_ns:.3f} ns")
+        decided.append(measure.decision_time_ns(rows, PERIOD / 2))
 
     up, down = codes["up"], codes["down"]
     print(f"step_code_error_lsb = {step_code_error(up, down)}")
     print(f"first_code_error_lsb = {step_error(up, down, STEP_FRAME)}")
     print(f"up_first_code = {up[STEP_FRAME]}")
     print(f"down_first_code = {down[STEP_FRAME]}")
+    print(f"t_decide_ns = {max(decided):.3f}")
     print(f"gate_min_v = {min(gate_min):.4f}")
     print(f"pair_vgs_max_v = {max(vgs_max):.4f}")
 

@@ -246,3 +246,60 @@ def test_preamp_noise_is_referred_through_the_shifter_gain():
         measure.preamp_noise_input_mv(0.2e-3, 0.0)
     with pytest.raises(ValueError):
         measure.preamp_noise_input_mv(0.2e-3, 1.2)
+
+
+CONVERSION_HEADER = "decision clock vh vdac up down\n"
+
+
+def conversion_rows(tmp_path, lines):
+    table = tmp_path / "decisions.txt"
+    table.write_text(CONVERSION_HEADER + "".join(line + "\n" for line in lines))
+    return measure.read_table(table, CONVERSION_HEADER.split())
+
+
+def test_conversion_decisions_of_known_evaluations(tmp_path):
+    # VH above VDAC takes UP, below takes DN; times from the clock edge at 1 us
+    rows = conversion_rows(tmp_path, [
+        "0 1.0e-6 0.600 0.500 1.0023e-6 0",
+        "1 1.1e-6 0.600 0.6015 0 1.1064e-6",
+    ])
+    decided = measure.conversion_decisions(rows, 8.93)
+    assert decided[0] == (pytest.approx(100.0), pytest.approx(2.3))
+    assert decided[1] == (pytest.approx(-1.5), pytest.approx(6.4))
+    assert measure.decision_time_ns(rows, 8.93) == pytest.approx(6.4)
+
+
+def test_a_wrong_or_missing_decision_is_the_whole_phase(tmp_path):
+    rows = conversion_rows(tmp_path, [
+        "0 1.0e-6 0.6015 0.600 0 1.0030e-6",
+        "1 1.1e-6 0.600 0.6015 0 0",
+        "2 1.2e-6 0.600 0.6020 1.2020e-6 1.2025e-6",
+    ])
+    assert [t for _, t in measure.conversion_decisions(rows, 8.93)] == [8.93, 8.93, 8.93]
+
+
+def test_the_right_output_first_wins_and_late_decisions_are_capped(tmp_path):
+    rows = conversion_rows(tmp_path, [
+        "0 1.0e-6 0.6015 0.600 1.0020e-6 1.0025e-6",
+        "1 1.1e-6 0.6015 0.600 1.1095e-6 0",
+    ])
+    assert [t for _, t in measure.conversion_decisions(rows, 8.93)] == [pytest.approx(2.0), 8.93]
+
+
+def test_decision_time_scores_one_millivolt_and_more_in_either_order(tmp_path):
+    slow_small = "0 1.0e-6 0.6005 0.600 1.0080e-6 0"
+    slow_large = "1 1.1e-6 0.6012 0.600 1.1061e-6 0"
+    fast = "2 1.2e-6 0.500 0.600 0 1.2021e-6"
+    for order in ([slow_small, slow_large, fast], [fast, slow_large, slow_small]):
+        assert measure.decision_time_ns(conversion_rows(tmp_path, order), 8.93) == pytest.approx(6.1)
+
+
+def test_decision_time_fails_without_a_scored_evaluation_or_with_garbled_rows(tmp_path):
+    with pytest.raises(ValueError):
+        measure.decision_time_ns(conversion_rows(tmp_path, ["0 1.0e-6 0.6005 0.600 1.0080e-6 0"]), 8.93)
+    with pytest.raises(ValueError):
+        measure.conversion_decisions(conversion_rows(tmp_path, ["0 1.0e-6 0.61 0.600 0.9e-6 0"]), 8.93)
+    with pytest.raises(ValueError):
+        conversion_rows(tmp_path, ["0 1.0e-6 0.61 0.600 1.002e-6"])
+    with pytest.raises(ValueError):
+        conversion_rows(tmp_path, ["0 1.0e-6 nan 0.600 1.002e-6 0"])

@@ -123,3 +123,20 @@ def test_analysis_time_from_the_log(tmp_path):
     log.write_text("No. of Data Rows : 10128\n")
     with pytest.raises(ValueError):
         steps.analysis_seconds(log)
+
+
+def test_decisions_are_timed_in_the_scored_conversion():
+    windows = [steps.decision_window(k) for k in range(len(steps.DECISION_CYCLES))]
+    first = converter.frame_start_ns(steps.STEP_FRAME + 1)
+    assert len(windows) == 10
+    assert windows[0][0] < first + 5 * PERIOD < windows[0][1]
+    assert windows[-1][0] < first + 23 * PERIOD < windows[-1][1] < first + 24 * PERIOD
+    assert all(b[0] - a[0] == pytest.approx(2 * PERIOD) for a, b in zip(windows, windows[1:]))
+
+
+def test_decision_measures_write_every_column_of_every_decision():
+    lines = steps.decision_measures(1.08)
+    rows = [line for line in lines if line.startswith("echo") and ">> decisions.txt" in line]
+    assert len(rows) == 10
+    assert all(len(row.split('"')[1].split()) == len(steps.DECISION_COLUMNS) for row in rows)
+    assert any("=0.5400" in line for line in lines)

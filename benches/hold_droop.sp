@@ -1,4 +1,4 @@
-* Sampler hold droop, on-resistance and pedestal through 10 kOhm, in the conversion frame
+* Sampler hold droop, on-resistance and pedestal through 10 kOhm
 .csparam vdd={vdd}
 
 * supply through its bond wire and decoupling, ramped up at the start
@@ -16,7 +16,8 @@ VSRC src 0 PWL(0 0 1315.704n 0 1315.904n {vdd} 2315.696n {vdd} 2315.896n 0 2529.
 + 5530.956n {vdd} 5600.384n 0)
 RSRC src vin 10k
 
-* SAMPLE high for 4 master cycles of 17.857 ns, low for 24, through the analog top's buffer
+* SAMPLE high for 4 master cycles of 17.857 ns and low for 24, through the analog top's buffer. The
+* frame holds for 19.5 cycles, so this hold is the longer one.
 VSAMPLE samplesrc 0 PULSE(0 {vdd} 29.95n 100p 100p 71.328n 499.996n)
 RSAMPLE samplesrc sample_in 50
 XBUFFER sample_in sample vdd 0 logic_buffer

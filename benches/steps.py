@@ -15,8 +15,8 @@ PERIOD = converter.MASTER_PERIOD_NS
 FRAMES = 4
 STEP_FRAME = 2
 # The step is placed in m26 of the conversion before STEP_FRAME, a quarter cycle clear of the clock
-# edges. DOUT and E are formed and both gates are held on VR by then, so neither the reference code
-# nor the stored estimate can be touched, and the source has 31 ns to settle before SAMPLE rises.
+# edges. DOUT and E are formed and both plates sit on the DAC by then, so neither the code nor the
+# stored estimate can see it, and the sampler tracks it for 5.75 cycles before the sampling instant.
 STEP_CYCLE = 26.25
 EDGE_NS = 0.2
 SCORED_FRAME = STEP_FRAME + 1

@@ -54,6 +54,12 @@ XMRG MID Y G VSS sg13_lv_nmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u 
 XMYU Y RSTB G_RST VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; passes G_RST to Y, and down to about |Vtp| at release
 XMYT Y TIE G VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum junction on G
 
+* After a large upward input step the gate ends a conversion near VDD, and XMRG, with VR on its
+* source, passes only a few uA at slow_cold. XMPR takes such a gate down to about |Vtp| in a few ns
+* and is off near VR, so the NMOS pair still sets the final level. Its n-well sits at VDD, which
+* keeps its junction on G reverse biased for any gate level.
+XMPR G RSTB VR VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 25 uA at G = 0.8 V, slow_cold
+
 * release order
 * Y falls with G_RST, so XMRG opens first while XMRV still holds MID at VR and takes most of its
 * channel charge. TIED then opens XMRV, and TIE rises once Y is down near |Vtp|, so Y dumps little

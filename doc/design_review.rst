@@ -168,3 +168,23 @@ The first cut was reviewed once it converted at every corner. Each finding was s
      - Limits by count; no time-out in the project's runners.
      - reading benches/converter.py.
      - Done.
+
+Review of the store after a full-scale step
+-------------------------------------------
+
+One independent pass, given the specification and the plan with the change, worked its cases by hand. The design notes keep its smaller points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - After a full-scale step the gates' reset dragged the floating DAC plate 0.15 V, so the next conversion decided 2 mV in 7.53 ns at slow_cold.
+     - serious
+     - Reset on the tracked input from m23 fall; XMPR.
+     - step_decision_time

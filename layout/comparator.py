@@ -683,7 +683,7 @@ LEVEL_TOP = ["XMPI", "XMPA1", "XMPA2", "XMPB1", "XMPB2", "XMP1", "XMP2", "XMP3",
              "XRBP", "XTD1P", "XTD2P"]
 # Devices that end the rows: (device, mirrored, net on the drain strip, room before it in um)
 LEVEL_BOTTOM_END = [("XMRV", True, "VR", 0.0), ("XMYT", True, "Y", 0.0), ("XMRG", False, "G", 1.5)]
-LEVEL_TOP_END = [("XMYU", True, "Y", 0.0)]
+LEVEL_TOP_END = [("XMYU", True, "Y", 0.0), ("XMPR", True, "G", 0.0)]
 # G riser offset from XMRG's G strip, as far as the gap allows from Y's riser, and PLATE riser offset
 # from G's. Wiring from G to PLATE adds to the coupling capacitor (about 5 fF in all), which the
 # shifter's gain counts on.
@@ -715,13 +715,14 @@ def pin_x(items, name, net):
 def level_shifter():
     """G and Y are one node once the reset is off, so both keep away from the switching nets, and Y
     is kept short because the charge it holds at the release lands on G. G has no track: its two
-    switches end the bottom row, and G rises on Metal3 in a gap beyond the top row's end, beside the
-    PLATE riser. Y drops straight from XMYU, placed above XMYT's Y strip, to the lowest track, with
-    an empty track above it."""
+    NMOS switches end the bottom row, and G rises on Metal3 beside the PLATE riser, straight over
+    the G strip of XMPR, which ends the top row. Y drops straight from XMYU, placed above XMYT's Y
+    strip, to the lowest track, with an empty track above it."""
     devices, capacitors, ports = read_subcircuit("level_shifter")
     on_g = {name for name, mos in devices.items() if "G" in (mos.drain, mos.source, mos.gate)}
-    if on_g != {"XMYT", "XMRG"} or "G" in (devices["XMYT"].gate, devices["XMRG"].gate):
-        sys.exit(f"level_shifter: {', '.join(sorted(on_g))} on G, the drawing expects XMYT and XMRG by a diffusion")
+    if on_g != {"XMYT", "XMRG", "XMPR"} or "G" in (devices[n].gate for n in on_g):
+        sys.exit(f"level_shifter: {', '.join(sorted(on_g))} on G, the drawing expects XMYT, XMRG and XMPR "
+                 "by a diffusion")
     d = Drawing("level_shifter")
 
     def row_end(spec):
@@ -734,13 +735,19 @@ def level_shifter():
     bank = Bank(d, bottom + switches, top + pull_up, nets=["Y", "Y gap", "TIE", "TIED", "MID"],
                 last=["RSTB", "G_RST"], local=["G"])
 
-    # XMYU moved along its row until its Y strip is above XMYT's
+    # XMYU moved along its row until its Y strip is above XMYT's, and XMPR until its G strip is
+    # under the G riser
     bank.layout_row(bank.bottom)
     bank.layout_row(bank.top)
     shift = pin_x(bank.bottom, "XMYT", "Y") - pin_x(bank.top, "XMYU", "Y")
     if shift < 0:
         sys.exit(f"level_shifter: the top row reaches {-shift:.2f} um past XMYT's Y strip")
     pull_up[0].space += shift
+    bank.layout_row(bank.top)
+    shift = pin_x(bank.bottom, "XMRG", "G") + G_RISER - pin_x(bank.top, "XMPR", "G")
+    if shift < 0:
+        sys.exit(f"level_shifter: XMPR's G strip lies {-shift:.2f} um past the G riser")
+    pull_up[1].space += shift
     bank.draw()
     bank.label_ports([p for p in ports if p not in ("VDD", "VSS", "G")])
     right = max(i.x + i.width for i in bank.bottom + bank.top)
@@ -753,8 +760,8 @@ def level_shifter():
     if len(strips) != 2:
         sys.exit(f"level_shifter: {len(strips)} G strips in XMYT and XMRG, expected two")
     g_x = strips[1][1] + G_RISER
-    top_pins = max(i.x + x for i in bank.top for x, _, _ in i.local_pins)
-    if g_x < top_pins + 0.9:
+    top_pins = max(i.x + x for i in bank.top for x, net, _ in i.local_pins if net != "G")
+    if g_x < top_pins + 0.45:
         sys.exit(f"level_shifter: the G riser at {g_x:.2f} is too near the top row's last column at {top_pins:.2f}")
     for item, x, y in strips:
         d.via(0, x, y, vertical=(True, False))
@@ -767,6 +774,13 @@ def level_shifter():
     d.box("metal2", strips[0][1] - 0.145, low, strips[1][1] + 0.145, high)
     g_y = (low + high) / 2
     d.via(1, g_x, g_y, vertical=(False, True))
+
+    # XMPR's G strip joins the riser where it passes over it
+    pmos = pull_up[1]
+    if abs(pin_x(bank.top, "XMPR", "G") - g_x) > 0.003:
+        sys.exit("level_shifter: XMPR's G strip is not under the G riser")
+    strip_y = pmos.y + (pmos.active[1] + pmos.active[3]) / 2
+    d.stack(0, 2, g_x, strip_y, pad=0.4)
 
     # coupling capacitor XCS (PLATE over G) and gate load XCX (G over VSS) above the rows
     riser_x = {"VSS": right + 0.5, "PLATE": g_x + G_PLATE}

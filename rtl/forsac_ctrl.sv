@@ -2,10 +2,10 @@
 //
 // A 28-cycle frame of the 56 MHz master clock: three offset-loop updates while the input is
 // tracked, a quiet cycle, then ten SAR decisions of two master cycles each, and four cycles
-// that store the estimate E = 128 x DOUT[9:7] + 64 on the level shifters. Controls that must be
-// released half a cycle ahead of the next move are registered on the falling edge. A control
-// that rises on one edge and falls on the other is the AND of a rising-edge and a falling-edge
-// flop, which never change together, so no output glitches.
+// that store the estimate E = 128 x DOUT[9:7] + 64 on the level shifters, while the next input is
+// already tracked. Controls that must be released half a cycle ahead of the next move are
+// registered on the falling edge. A control that rises on one edge and falls on the other is the
+// AND of a rising-edge and a falling-edge flop, which never change together, so no output glitches.
 
 `timescale 1ns / 10ps
 
@@ -91,32 +91,36 @@ module forsac_ctrl (
   // rising-edge controls
   // OC_EN comes from the SoC's rising edge with half a cycle of its own, so it is registered on the
   // rising edge before the falling-edge pump enable takes it.
-  logic sample_q, seln_q, selp_on, g_rst_on, dac_rst_on, oc_en_q;
+  logic sample_keep, seln_loop, selp_q, dac_rst_on, oc_en_q;
   always_ff @(posedge clk or negedge reset_sync)
     if (!reset_sync) begin
-      oc_en_q    <= 1'b0;
-      sample_q   <= 1'b0;
-      seln_q     <= 1'b0;
-      selp_on    <= 1'b0;
-      g_rst_on   <= 1'b1;
-      dac_rst_on <= 1'b0;
+      oc_en_q     <= 1'b0;
+      sample_keep <= 1'b0;
+      seln_loop   <= 1'b0;
+      selp_q      <= 1'b0;
+      dac_rst_on  <= 1'b0;
     end else begin
-      oc_en_q    <= oc_en;
-      sample_q   <= next_cycle <= 3;
-      seln_q     <= next_cycle <= 2;
-      selp_on    <= next_cycle <= 24;
-      g_rst_on   <= next_cycle >= 24;
-      dac_rst_on <= next_cycle == 1;
+      oc_en_q     <= oc_en;
+      sample_keep <= next_cycle != 4;
+      seln_loop   <= next_cycle == LAST_CYCLE || next_cycle <= 2;
+      selp_q      <= next_cycle == LAST_CYCLE || next_cycle <= 24;
+      dac_rst_on  <= next_cycle == 1;
     end
 
   // falling-edge controls
-  logic bottoms_low, dac_rst_off, selp_off, g_rst_off, oc_win_q, eval_q, cp_en_q, cp_pre_q;
+  // The store starts at m23 fall, once the last decision is made: SAMPLE rises and both plates sit
+  // on the tracked input while the gates are reset. After a full-scale input step that reset moves
+  // up to 0.7 pC, which the source and VR supply; through plates on the floating DAC it would shift
+  // the stored estimate by up to 0.2 V. The plates join the DAC at m25 with E, G_RST lets go at m26
+  // fall and the plates return to VH at m27, 17.9 ns before the first loop update.
+  logic bottoms_low, dac_rst_off, sample_on, seln_store, g_rst_q, oc_win_q, eval_q, cp_en_q, cp_pre_q;
   always_ff @(negedge clk or negedge reset_sync)
     if (!reset_sync) begin
       bottoms_low <= 1'b0;
       dac_rst_off <= 1'b0;
-      selp_off    <= 1'b1;
-      g_rst_off   <= 1'b0;
+      sample_on   <= 1'b0;
+      seln_store  <= 1'b0;
+      g_rst_q     <= 1'b1;
       oc_win_q    <= 1'b0;
       eval_q      <= 1'b0;
       cp_en_q     <= 1'b0;
@@ -124,18 +128,19 @@ module forsac_ctrl (
     end else begin
       bottoms_low <= cycle == 0;
       dac_rst_off <= cycle == 1;
-      selp_off    <= cycle >= 24 && cycle <= 26;
-      g_rst_off   <= cycle == LAST_CYCLE;
+      sample_on   <= cycle >= 23 || cycle <= 3;
+      seln_store  <= cycle == 23 || cycle == 24;
+      g_rst_q     <= cycle >= 23 && cycle <= 25;
       oc_win_q    <= cycle == LAST_CYCLE || cycle <= 1;
       eval_q      <= cycle >= 4 && cycle <= 22 && !cycle[0];
       cp_en_q     <= (cycle == LAST_CYCLE || cycle <= 1) && oc_en_q;
       if (cycle == LAST_CYCLE) cp_pre_q <= 1'b0;
     end
 
-  assign sample   = sample_q;
-  assign seln_h   = seln_q;
-  assign selp_h   = selp_on & ~selp_off;
-  assign g_rst    = g_rst_on & ~g_rst_off;
+  assign sample   = sample_on & sample_keep;
+  assign seln_h   = seln_loop | (seln_store & selp_q);
+  assign selp_h   = selp_q;
+  assign g_rst    = g_rst_q;
   assign dac_rst  = dac_rst_on & ~dac_rst_off;
   assign dac      = code & {10{~bottoms_low}};
   assign oc_win   = oc_win_q;

@@ -56,7 +56,8 @@ def test_a_stand_in_one_lsb_off_fails(tmp_path):
 
 
 def test_a_gate_reset_released_a_cycle_early_fails(tmp_path):
-    rtl = edited(tmp_path, RTL, "g_rst_off   <= cycle == LAST_CYCLE;", "g_rst_off   <= cycle == 26;")
+    rtl = edited(tmp_path, RTL, "g_rst_q     <= cycle >= 23 && cycle <= 25;",
+                 "g_rst_q     <= cycle >= 23 && cycle <= 24;")
     failures, _ = run_rtl(tmp_path, rtl=rtl)
     assert failures > 0
 

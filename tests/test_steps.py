@@ -23,9 +23,9 @@ def listing(path, codes, shift_ns=2.0):
     return path
 
 
-def test_step_falls_between_the_plus_plate_release_and_the_next_sample():
+def test_step_falls_while_both_plates_sit_on_the_dac():
     t = steps.step_ns()
-    assert converter.frame_start_ns(1) + 24.5 * PERIOD < t < converter.frame_start_ns(2) - PERIOD
+    assert converter.frame_start_ns(1) + 25 * PERIOD < t < converter.frame_start_ns(2) - PERIOD
     up = steps.step_run("up", 0.048, 1.152, 1.2).vin_points
     assert up == [(0.0, 0.048), (t, 0.048), (pytest.approx(t + 0.2), 1.152)]
 

@@ -38,19 +38,19 @@ module logic_tb;
   localparam int CONTROLS = 9;
   localparam int SAMPLE = 0, SELP_H = 1, SELN_H = 2, G_RST = 3, DAC_RST = 4, OC_WIN = 5, EVAL = 6,
                  EOC = 7, CP_EN = 8;
-  localparam int EDGES = 36;
+  localparam int EDGES = 38;
   int EDGE_CONTROL[EDGES] = '{
-      SAMPLE, SAMPLE, SELP_H, SELP_H, SELN_H, SELN_H, G_RST, G_RST, DAC_RST, DAC_RST, OC_WIN, OC_WIN,
-      EOC, EOC, CP_EN, CP_EN,
+      SAMPLE, SAMPLE, SELP_H, SELP_H, SELN_H, SELN_H, SELN_H, SELN_H, G_RST, G_RST, DAC_RST, DAC_RST,
+      OC_WIN, OC_WIN, EOC, EOC, CP_EN, CP_EN,
       EVAL, EVAL, EVAL, EVAL, EVAL, EVAL, EVAL, EVAL, EVAL, EVAL, EVAL, EVAL, EVAL, EVAL, EVAL, EVAL,
       EVAL, EVAL, EVAL, EVAL};
   int EDGE_TIME[EDGES] = '{
-      0, 8, 0, 49, 0, 6, 48, 55, 2, 3, 55, 5,
-      48, 0, 55, 5,
+      47, 8, 54, 50, 54, 6, 47, 50, 47, 53, 2, 3,
+      55, 5, 48, 0, 55, 5,
       9, 11, 13, 15, 17, 19, 21, 23, 25, 27, 29, 31, 33, 35, 37, 39, 41, 43, 45, 47};
   logic EDGE_LEVEL[EDGES] = '{
       1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0,
-      1, 0, 1, 0,
+      1, 0, 1, 0, 1, 0,
       1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0};
 
   // DAC moves: bottoms low, MSB trial, one trial a bit cycle, then the estimate
@@ -64,10 +64,15 @@ module logic_tb;
   // frame position of the present time: the last clock edge, which an output may follow by the settling time
   // (0.01 ns for zero-delay netlists, the constraints' 3 ns for a netlist with its SDF)
   real settle = 0.01;
-  real frame_origin = -1.0, last_rise = 0.0;
+  real frame_origin = -1.0, last_rise = 0.0, last_fall = 0.0;
   int frame, half_cycle;
 
   always @(posedge clk) last_rise = $realtime;
+  always @(negedge clk) last_fall = $realtime;
+
+  // G_RST's first release, at m26 fall of the frame that reset cuts short, places m0 three half
+  // cycles later
+  always @(negedge g_rst) if (frame_origin < 0.0) frame_origin = last_fall + 3 * HALF;
 
   function automatic bit locate();
     real since;
@@ -176,22 +181,21 @@ module logic_tb;
     estimate = {dout[9:7], 7'b1000000};
   end
 
-  // OC_EN low freezes the pump: three moves a frame with the loop on, none with it off
-  always @(posedge sample) begin
+  // OC_EN low freezes the pump: three moves a frame with the loop on, none with it off, counted
+  // from one m0 to the next
+  always @(posedge clk) begin
     #(0.001);
-    if (frame_origin < 0.0) begin
-      frame_origin = last_rise;
-      moves_at_frame_start = analog.pump_moves;
-    end else begin
-      void'(locate());
+    if (locate() && frame >= 0 && half_cycle == 0) begin
       if (frame >= 2) check_frame(frame - 1);
 
       // the updates of the last frame came from the window that opened two frames ago
-      if (analog.pump_moves - moves_at_frame_start != (loop_on[(frame - 2) & 3] ? 3 : 0))
-        fail($sformatf("the pump moved %0d times in the window of frame %0d, OC_EN %b",
-                       analog.pump_moves - moves_at_frame_start, frame - 2, loop_on[(frame - 2) & 3]));
+      if (frame >= 1) begin
+        if (analog.pump_moves - moves_at_frame_start != (loop_on[(frame - 2) & 3] ? 3 : 0))
+          fail($sformatf("the pump moved %0d times in the window of frame %0d, OC_EN %b",
+                         analog.pump_moves - moves_at_frame_start, frame - 2, loop_on[(frame - 2) & 3]));
+        if (cp_pre !== 1'b0) fail("CP_PRE still high after the first window");
+      end
       moves_at_frame_start = analog.pump_moves;
-      if (cp_pre !== 1'b0) fail("CP_PRE still high after the first window");
     end
   end
 
@@ -205,14 +209,17 @@ module logic_tb;
     oc_en <= on;
   endtask
 
-  // one conversion of a DC input: set while the next frame tracks, wait for its EOC
+  // one conversion of a DC input, set at the EOC of the last one, where the next frame starts to
+  // track, and held until its own EOC
   task automatic convert(real level);
     int cycles;
-    @(posedge sample);
     vin = level;
     cycles = 0;
     fork
-      @(posedge eoc);
+      begin
+        @(negedge sample);
+        @(posedge eoc);
+      end
       begin
         while (cycles < WATCHDOG_CYCLES) begin
           @(posedge clk);
@@ -265,6 +272,7 @@ module logic_tb;
     end
 
     // the grid, twice each
+    @(posedge eoc);
     for (int k = 0; k < 8; k++)
       repeat (2) convert((0.04 + k * 0.92 / 7.0) * VDD);
 

@@ -128,4 +128,23 @@ The other blocks keep the plan's ports: sampler (VIN VH SAMPLE VDD VSS), cdac (D
 
 ## Conversion frame
 
-A conversion takes 28 cycles of the 56 MHz master clock. forsac_ctrl follows the frame table of the architecture. It makes each control that rises on one edge and falls on the other from a rising-edge flop and a falling-edge flop, so the outputs can't glitch. DEC is sampled on the rising edge that follows each evaluation. The SAR register drives the DAC too. It is not read between DOUT's load at m24 and the MSB trial at m2, so it carries the estimate from m25 and the cleared bottom plates from m1, which saves two 10-bit registers and their clock power. After reset the estimate is mid-scale and the bodies are precharged, and the first frame starts at m24.
+A conversion takes 28 cycles of the 56 MHz master clock. Each control changes on the edge that the table gives (r for the rising edge of CLK, f for the falling one).
+
+| Master cycle | Edge | Action |
+|---|---|---|
+| m0 to m2 | r | Loop updates 1 to 3, each evaluating in the high phase, with both plates on VH since m27. |
+| m0 | f | DAC bottom plates all low. |
+| m1 | r, f | DAC_RST on, then off. |
+| m2 | r | MSB trial code. |
+| m3 | r | The minus plate moves to VDAC. VH settles for 26.8 ns with no comparator activity. |
+| m4 | r | SAMPLE falls: the sampling instant. |
+| m5 to m23 | r | Ten decisions, MSB first, evaluating in the high phases of m5, m7 to m23. Each trial code is applied on the rising edge before its evaluation. |
+| m23 | f | SAMPLE rises, the minus plate moves to VH and G_RST turns on. |
+| m24 | r | DOUT and EOC update. |
+| m25 | r | The DAC takes E, and both plates move to VDAC. |
+| m26 | f | G_RST off, with both plates on VDAC holding E. |
+| m27 | r | Both plates move to VH, 17.9 ns before update 1. |
+
+The store of the estimate starts as soon as the last decision is made. The gates are reset while both plates sit on the input that the sampler now tracks, so the reset's charge comes from the source and VR. After a full-scale step that charge reaches 0.7 pC, and taken through plates on the DAC, whose top plate floats, it would move the stored estimate by up to 0.2 V. The plates join the DAC for the last 26.8 ns of the reset, and the plate charge that they bring there leaves the stored reference at about V_E + 0.27 (VIN - V_E), a little nearer the input than E itself.
+
+forsac_ctrl makes each control that rises on one edge and falls on the other from a rising-edge flop and a falling-edge flop, so the outputs can't glitch. DEC is sampled on the rising edge that follows each evaluation. The SAR register drives the DAC too. It is not read between DOUT's load at m24 and the MSB trial at m2, so it carries the estimate from m25 and the cleared bottom plates from m1, which saves two 10-bit registers and their clock power. After reset the estimate is mid-scale and the bodies are precharged, and the first frame starts at m24, with its store cut short.

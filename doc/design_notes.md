@@ -229,6 +229,27 @@ The sign-off rehearsal of 25 December from commit abf21df (`.ci/run` on a clean 
 
 **Drawn charge pump (not signed off yet).** A second drawing places every island in the top row with its devices side by side and its MIMs straight above, with the BN half the mirror image of the BP half, and joins the base islands, the lowering trim islands and the stacks' middle nodes by short Metal2 straps above their devices instead of channel tracks. With the 6.3 pF bodies it passes DRC and LVS (241 x 160 um). Extracted wiring is 1.2 fF on the lowering base island (0.1 fF estimated), 5.5 fF on the raise base island (0.2), 6.7 fF on the lowering trim island and 9 fF on the raise one, against 41 to 69 fF in the first drawing, and each body carries 42 to 47 fF. The kit's minimum devices also extract with 0.1 um2 junctions against 0.051 in the schematic. The pump bench on the extracted pump gives 0.079, 0.067 and 0.099 mV at TRIM 0 (typical, slow_cold, fast_hot), 1.23, 0.96 and 1.42 mV at TRIM 7, ratios of 1.15 to 1.21 and droop of 0.002 to 0.024 steps, and TRIM 1 about doubles against the schematic, 2.5 to 3.5 mV of BP - BN a step, 0.37 to 0.50 mV at the input. With the old 2.91 pF bodies the drawn TRIM 0 would be about 0.2 mV, so a drawn pump needs the larger bodies. A release riser that first ran beside BN's (13.1 fF to BN against 2.6 fF to BP) moved the bodies apart at each release, cut the first UP step at slow_cold to a third and took the ratio to 2.4 to 3.1, so every net that swings near the bodies must couple to BP and BN alike. With this pump extracted in the comparator configuration, the decision bench (signoff sim, 25 December) made every decision at typical (2.93 ns) and slow_cold (5.90 ns) but missed two at fast_hot, cases 29 and 30, the -1 mV evaluations with the gates 175 mV below VR, from bodies 6.7 mV apart after the settle. It is the same mechanism as case 33 above: the conversion offset grows positive with the gates far below VR, and the bench holds one state of a dither that the larger TRIM 1 step has widened. The drawing is therefore kept out of the main line until the conversion offset no longer depends on the gates' level, and the pump stays a schematic in the sign-off.
 
+## Store after a full-scale step
+
+**Estimate dragged by the gates' reset.** Timed decision by decision, the second conversion after a full-scale step up at slow_cold took 7.53 ns for a trial at +2.07 mV and decided DN for one at +1.03 mV (steps bench, extracted comparator cells). The first conversion after the step is wrong and ends with both gates near 1.0 V (near -0.35 V after a step down). In the old frame G_RST pulled them back to VR from m24 with the minus plate, and from m24 fall the plus plate as well, on the DAC's top plate, which floats and holds E. Each gate's reset charge went through its 400 fF coupling capacitor onto that plate and pulled the stored estimate down by about 0.15 V, so the second conversion ran its gates at 0.50 V where its input puts them near 0.36 V (VR is 0.324 V at 1.08 V), and the pair integrated slowly there. The reset was slow too. With VR on their source side, XMRG and XMRV pass 4 to 10 uA at slow_cold, so a 0.68 V swing took over 60 ns and held VR 0.09 V high while it lasted.
+
+The store now starts at m23 fall, once the last decision is made. SAMPLE rises and the minus plate moves to VH together with G_RST, so both gates are reset while their plates sit on the tracked input, and the reset's charge comes from the source and VR. The plates join the DAC at m25 with E, G_RST lets go at m26 fall and the plates return to VH at m27, 17.9 ns before update 1, as in the plan's revised frame. XMPR, a 1/0.13 um PMOS from G to VR driven by RSTB, takes a gate from near VDD down to about |Vtp| in a few ns and leaves the last part to the NMOS pair. The plates' own charge, brought from the input to the DAC, now leaves the stored reference at about V_E + 0.27 (VIN - V_E), a fixed function of the input and E instead of one that depends on how far the gates had to move. After the step up at slow_cold the gates of the second conversion sit at about 0.42 V and every trial of 1 mV or more decides within 5.62 ns.
+
+The attempts, each on the extracted cells with the steps bench's sequence (grid with its own), gave:
+
+| Frame and reset | slow_cold | typical | fast_hot | grid fit error, typical, slow_cold, fast_hot |
+|---|---|---|---|---|
+| old frame | 8.93 ns | | 1.74 ns | 1.25, 1.25, 1.25 LSB (sign-off) |
+| plates on the tracked input m24 to m25, then on VDAC to the release at m27 fall | 7.07 ns | | | |
+| the same to m26 | 6.39 ns, gates at 0.47 V | | | |
+| the same with XMPR | 5.05 ns | 2.64 ns | 8.93 ns, DN at -1.09 mV came out UP | 0.96, 1.68, 1.50 LSB |
+| reset from m24 on the tracked input, plates on VDAC from m25, release at m26 fall, plates on VH at m27, XMPR | 8.93 ns, +1.01 mV came out DN, +2.03 mV in 6.45 ns | | 1.63 ns | 1.21 LSB at slow_cold |
+| the same with the store from m23 fall (kept) | 5.62 ns | 8.93 ns, +1.02 mV came out DN | 8.93 ns, -1.07 mV came out UP | 0.95, 0.63, 1.25 LSB |
+
+Widening XMRG and XMRV to 1.2/1 and 2/0.5 um sped the reset about as much as XMPR, but hold_settling at fast_hot went from 0.32 to 0.63 mV (schematic cells), because XMRG leaks into a gate pushed below VSS after a step down. A PMOS pair from G to VSS, on only while its plate sits on VH, behaved like XMPR.
+
+The wrong decisions that remain come at inputs just over 1 mV, with the gates within 0.11 V of VR, so they are the conversion offset with the TRIM 1 dither on top of it (residual_offset), not the stored level. They move from corner to corner with each change of the circuit, as the dither's phase does. The grid's fit error moves the same way: five conversions at each level at slow_cold read 0.96 and 2.25 LSB on alternate conversions with the old frame, and 0.71 and 1.68 LSB with plates on the tracked input to m26, so which phase the second conversion meets decides the row. Two smaller points came out of the review of this change. After a full-scale step the gates of the second conversion still leave their reset 50 to 60 mV above the level that their input gives at slow_cold, because the NMOS pair finishes the reset slowly, and the stored shift is no longer exactly one of eight values but follows the previous input by 0.27 of its distance from E, which the model must carry.
+
 ## Limits still open after the second cut, with their attempts
 
 Each limit below stays in signoff/pending with its best figure (sign-off rehearsal of 25 December from commit 5af004a, extracted comparator cells, TRIM 1 fixed, unless named). The attempts are the notes above.
@@ -244,6 +265,7 @@ Each limit below stays in signoff/pending with its best figure (sign-off rehears
 | loop_gate_level (5 mV, project row) | 9.29 mV over the samples (25 December); 2.84 mV at slow_cold with the 24 kOhm divider | 1. reset released in two steps; 2. XMYU gated by TIE; 3. a kick capacitor from TIED with XMRV opened last (drawn, not kept) | the preamp's tail in reset, and VR settled from its operating point in the bench |
 | simulation_time (45 minutes) | see README | 1. 0.5 ns step cap; 2. decision cases as separate decks; 3. reltol 2e-4 in offset_loop; 4. core slots shared by count; 5. comparator configuration first; 6. step cap on the plain decks; 7. reltol 2e-4 in the converter decks; 8. trtol 10 and 14, abstol, vntol and the trapezoidal method on the offset-loop deck (not kept) | none on this circuit: offset_loop alone is about 43 minutes of the 8 cores |
 | step_recovery (1.5 LSB, project row) | 1 LSB at every corner (signoff sim, 25 December) | 1. divider units of 2 um (kept), 3 and 4 um; 2. wider gate reset switches (not kept) | |
+| step_decision_time (7 ns, project row) | 5.62 ns at slow_cold, 8.93 ns at typical and fast_hot, each from one decision just over 1 mV that came out wrong (steps bench on the extracted cells, 26 December) | 1. plates on the tracked input during the reset, to m25 and m26; 2. XMPR added; 3. the plan's revised release and plate timing, then the store from m23 fall (kept). See Store after a full-scale step | a conversion offset under 1 mV at every gate level, the residual_offset row's lever |
 
 ## Logic
 

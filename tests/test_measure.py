@@ -112,10 +112,14 @@ def test_reset_noise_of_two_gates():
 DECISION_HEADER = "case vh ve vh_held vh_second vdac_low vdac_high gate_plus gate_minus t_up t_dn\n"
 
 
+def table_rows(tmp_path, name, header, lines):
+    table = tmp_path / name
+    table.write_text(header + "".join(line + "\n" for line in lines))
+    return measure.read_table(table, header.split())
+
+
 def decision_rows(tmp_path, lines):
-    table = tmp_path / "decision_cases.txt"
-    table.write_text(DECISION_HEADER + "".join(line + "\n" for line in lines))
-    return measure.read_table(table, DECISION_HEADER.split())
+    return table_rows(tmp_path, "decision_cases.txt", DECISION_HEADER, lines)
 
 
 def test_decision_figures_of_known_cases(tmp_path):
@@ -252,9 +256,7 @@ CONVERSION_HEADER = "decision clock vh vdac up down\n"
 
 
 def conversion_rows(tmp_path, lines):
-    table = tmp_path / "decisions.txt"
-    table.write_text(CONVERSION_HEADER + "".join(line + "\n" for line in lines))
-    return measure.read_table(table, CONVERSION_HEADER.split())
+    return table_rows(tmp_path, "decisions.txt", CONVERSION_HEADER, lines)
 
 
 def test_conversion_decisions_of_known_evaluations(tmp_path):

@@ -11,8 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 PARENTS = ["cells/cdac.spice", "cells/comparator.spice", "cells/forsac_analog.spice"]
 MASTER_PERIOD_NS = 1e3 / 56.0
 FRAME_CYCLES = 28
-# The first m0 after reset: the clock edge after the release, one synchroniser edge, then m24 to m27.
-FIRST_FRAME_CYCLES = 9
+# The first m0 after reset: the clock edge after the release, one synchroniser edge, then m23 to m27.
+FIRST_FRAME_CYCLES = 10
 LOGIC_OUTPUTS = (["SAMPLE"] + [f"D{b}" for b in range(9, -1, -1)]
                  + ["DAC_RST", "SELP_H", "SELN_H", "G_RST", "OC_WIN", "EVAL", "CP_EN", "CP_PRE"])
 DOUT = [f"DOUT{b}" for b in range(9, -1, -1)]

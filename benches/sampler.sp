@@ -12,7 +12,7 @@ RSUP vsup vdd 0.5
 CSUP vdd 0 200p
 
 * sensor readout, 10 kOhm
-VSRC src 0 PWL(0 0 165.76n 0 165.96n {vdd} 665.76n {vdd} 665.96n 0 942.55n 0 942.75n {vdd})
+VSRC src 0 PWL(0 0 183.62n 0 183.82n {vdd} 683.62n {vdd} 683.82n 0 960.41n 0 960.61n {vdd})
 RSRC src vin 10k
 
 * clock, reset, loop enable and trim
@@ -45,10 +45,10 @@ XADC vin clk l_sample l_d9 l_d8 l_d7 l_d6 l_d5 l_d4 l_d3 l_d2 l_d1 l_d0 l_dac_rs
 .control
 set noaskquit
 save v(vin) v(xadc.vh) v(src)
-tran 0.1n 1023n 0 0.5n uic
+tran 0.1n 1041n 0 0.5n uic
 * end of each sampling window, at the m4 clock edge
-meas tran vh_rise find v(xadc.vh) at=237.19n
-meas tran vh_fall find v(xadc.vh) at=737.19n
+meas tran vh_rise find v(xadc.vh) at=255.05n
+meas tran vh_fall find v(xadc.vh) at=755.05n
 let err_rise = (vh_rise - vdd) * 1e3
 let err_fall = vh_fall * 1e3
 echo "step 0 to VDD error $&err_rise mV, VDD to 0 error $&err_fall mV"
@@ -58,8 +58,8 @@ if abs(err_fall) > worst
 end
 echo "settle_err_mv = $&worst"
 * hold node across a full-scale input step in the middle of the hold, both reads in a reset phase
-meas tran vh_before find v(xadc.vh) at=905n
-meas tran vh_after find v(xadc.vh) at=1012n
+meas tran vh_before find v(xadc.vh) at=922.86n
+meas tran vh_after find v(xadc.vh) at=1029.86n
 let change = abs(vh_after - vh_before) * 1e3
 echo "hold_change_mv = $&change"
 .endc

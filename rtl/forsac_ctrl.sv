@@ -29,7 +29,7 @@ module forsac_ctrl (
 );
 
   localparam int unsigned LAST_CYCLE = 27;
-  localparam int unsigned RESET_CYCLE = 24;
+  localparam int unsigned RESET_CYCLE = 23;
   localparam logic [9:0] MID_SCALE = 10'd512;
 
   // reset release synchroniser
@@ -63,8 +63,9 @@ module forsac_ctrl (
     end else trial = code;
 
   // The code register doubles as the DAC's register: it is not read between DOUT's load at m24 and
-  // the MSB trial at m2, so it carries the estimate from m25 and the cleared bottoms from m1. The
-  // first frame after reset stores mid-scale, as no code has been converted yet.
+  // the MSB trial at m2, so it carries the estimate from m25 and the cleared bottoms from m1. Reset
+  // leaves the frame at m23 with the plus plate on VH, so the first frame runs the same store as
+  // every other, of mid-scale as no code has been converted yet, and gives no EOC.
   always_ff @(posedge clk or negedge reset_sync)
     if (!reset_sync) begin
       code        <= MID_SCALE;
@@ -82,7 +83,7 @@ module forsac_ctrl (
         default: if (next_cycle >= 3 && next_cycle <= 24) code <= trial;
       endcase
 
-      if (next_cycle == 24) begin
+      if (next_cycle == 24 && !first_frame) begin
         dout <= {code[9:1], dec};
         eoc  <= 1'b1;
       end else if (next_cycle == 0) eoc <= 1'b0;
@@ -95,9 +96,9 @@ module forsac_ctrl (
   always_ff @(posedge clk or negedge reset_sync)
     if (!reset_sync) begin
       oc_en_q     <= 1'b0;
-      sample_keep <= 1'b0;
+      sample_keep <= 1'b1;
       seln_loop   <= 1'b0;
-      selp_q      <= 1'b0;
+      selp_q      <= 1'b1;
       dac_rst_on  <= 1'b0;
     end else begin
       oc_en_q     <= oc_en;

@@ -147,4 +147,4 @@ A conversion takes 28 cycles of the 56 MHz master clock. Each control changes on
 
 The store of the estimate starts as soon as the last decision is made. The gates are reset while both plates sit on the input that the sampler now tracks, so the reset's charge comes from the source and VR. After a full-scale step that charge reaches 0.7 pC, and taken through plates on the DAC, whose top plate floats, it would move the stored estimate by up to 0.2 V. The plates join the DAC for the last 26.8 ns of the reset, and the plate charge that they bring there leaves the stored reference at about V_E + 0.27 (VIN - V_E), a little nearer the input than E itself.
 
-forsac_ctrl makes each control that rises on one edge and falls on the other from a rising-edge flop and a falling-edge flop, so the outputs can't glitch. DEC is sampled on the rising edge that follows each evaluation. The SAR register drives the DAC too. It is not read between DOUT's load at m24 and the MSB trial at m2, so it carries the estimate from m25 and the cleared bottom plates from m1, which saves two 10-bit registers and their clock power. After reset the estimate is mid-scale and the bodies are precharged, and the first frame starts at m24, with its store cut short.
+forsac_ctrl makes each control that rises on one edge and falls on the other from a rising-edge flop and a falling-edge flop, so the outputs can't glitch. DEC is sampled on the rising edge that follows each evaluation. The SAR register drives the DAC too. It is not read between DOUT's load at m24 and the MSB trial at m2, so it carries the estimate from m25 and the cleared bottom plates from m1, which saves two 10-bit registers and their clock power. After reset the estimate is mid-scale and the bodies are precharged. The first frame starts at m23, so it stores mid-scale exactly as every later frame stores its estimate, and it gives no EOC.

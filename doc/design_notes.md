@@ -233,7 +233,7 @@ The sign-off rehearsal of 25 December from commit abf21df (`.ci/run` on a clean 
 
 **Estimate dragged by the gates' reset.** Timed decision by decision, the second conversion after a full-scale step up at slow_cold took 7.53 ns for a trial at +2.07 mV and decided DN for one at +1.03 mV (steps bench, extracted comparator cells). The first conversion after the step is wrong and ends with both gates near 1.0 V (near -0.35 V after a step down). In the old frame G_RST pulled them back to VR from m24 with the minus plate, and from m24 fall the plus plate as well, on the DAC's top plate, which floats and holds E. Each gate's reset charge went through its 400 fF coupling capacitor onto that plate and pulled the stored estimate down by about 0.15 V, so the second conversion ran its gates at 0.50 V where its input puts them near 0.36 V (VR is 0.324 V at 1.08 V), and the pair integrated slowly there. The reset was slow too. With VR on their source side, XMRG and XMRV pass 4 to 10 uA at slow_cold, so a 0.68 V swing took over 60 ns and held VR 0.09 V high while it lasted.
 
-The store now starts at m23 fall, once the last decision is made. SAMPLE rises and the minus plate moves to VH together with G_RST, so both gates are reset while their plates sit on the tracked input, and the reset's charge comes from the source and VR. The plates join the DAC at m25 with E, G_RST lets go at m26 fall and the plates return to VH at m27, 17.9 ns before update 1, as in the plan's revised frame. XMPR, a 1/0.13 um PMOS from G to VR driven by RSTB, takes a gate from near VDD down to about |Vtp| in a few ns and leaves the last part to the NMOS pair. The plates' own charge, brought from the input to the DAC, now leaves the stored reference at about V_E + 0.27 (VIN - V_E), a fixed function of the input and E instead of one that depends on how far the gates had to move. After the step up at slow_cold the gates of the second conversion sit at about 0.42 V and every trial of 1 mV or more decides within 5.62 ns.
+The store now starts at m23 fall, once the last decision is made. SAMPLE rises and the minus plate moves to VH together with G_RST, so both gates are reset while their plates sit on the tracked input, and the reset's charge comes from the source and VR. The plates join the DAC at m25 with E, G_RST lets go at m26 fall and the plates return to VH at m27, 17.9 ns before update 1, as in the plan's revised frame. XMPR, a 1/0.13 um PMOS from G to VR driven by RSTB, takes a gate from near VDD down to about |Vtp| in a few ns and leaves the last part to the NMOS pair. The plates' own charge, brought from the input to the DAC, now leaves the stored reference at about V_E + 0.27 (VIN - V_E), a fixed function of the input and E instead of one that depends on how far the gates had to move. After the step up at slow_cold the gates of the second conversion sit at about 0.42 V and every trial of 1 mV or more decides within 5.61 ns.
 
 The attempts, each on the extracted cells with the steps bench's sequence (grid with its own), gave:
 
@@ -244,7 +244,10 @@ The attempts, each on the extracted cells with the steps bench's sequence (grid 
 | the same to m26 | 6.39 ns, gates at 0.47 V | | | |
 | the same with XMPR | 5.05 ns | 2.64 ns | 8.93 ns, DN at -1.09 mV came out UP | 0.96, 1.68, 1.50 LSB |
 | reset from m24 on the tracked input, plates on VDAC from m25, release at m26 fall, plates on VH at m27, XMPR | 8.93 ns, +1.01 mV came out DN, +2.03 mV in 6.45 ns | | 1.63 ns | 1.21 LSB at slow_cold |
-| the same with the store from m23 fall (kept) | 5.62 ns | 8.93 ns, +1.02 mV came out DN | 8.93 ns, -1.07 mV came out UP | 0.95, 0.63, 1.25 LSB |
+| the same with the store from m23 fall | 5.58 ns | 8.93 ns | 8.93 ns | 0.96, 1.21, 0.83 LSB (CI run of commit e11870b on a clean clone) |
+| the same with the first frame after reset starting at m23 (kept) | 5.61 ns | 8.93 ns, +1.02 mV came out DN | 8.93 ns, -1.07 mV came out UP | 0.96, 1.00, 1.50 LSB |
+
+**Reference conversion after reset.** The CI run of commit e11870b missed step_recovery at fast_hot by 2 LSB. The upward run's reference, the second conversion from reset at 4 %, read 31, and the downward run's second conversion after the step read 33, as did later conversions at that level. The first frame after reset started at m24 with both plates on the DAC, so the gates were reset there and the first conversion's store differed from every later one. Reset now leaves the frame at m23 with the plus plate on VH, and the first frame runs the regular store of mid-scale and gives no EOC. The step bench then reads 1, 0 and 0 LSB at typical, slow_cold and fast_hot, and hold_settling 0.308, 0.394 and 0.589 mV (benches/steps.py with the sign-off's extracted netlist and corner headers, and `signoff sim` of the sampler bench, 26 December). The grid bench, run the same way, gives a fit error of 1.50 LSB at fast_hot, on its limit, with level 0 one code high, which is the dither described below.
 
 Widening XMRG and XMRV to 1.2/1 and 2/0.5 um sped the reset about as much as XMPR, but hold_settling at fast_hot went from 0.32 to 0.63 mV (schematic cells), because XMRG leaks into a gate pushed below VSS after a step down. A PMOS pair from G to VSS, on only while its plate sits on VH, behaved like XMPR.
 
@@ -264,8 +267,8 @@ Each limit below stays in signoff/pending with its best figure (sign-off rehears
 | decision_input (0.1 mV, project row) | 0.459 to 1.194 mV | 1. a third pass that reads VH; 2. TAIL clamped to VSS in reset; 3. a keeper on TAIL (drawn, missed decisions) | plates settled before the first evaluation at mid-supply, and a DAC model whose top plate floats |
 | loop_gate_level (5 mV, project row) | 9.29 mV over the samples (25 December); 2.84 mV at slow_cold with the 24 kOhm divider | 1. reset released in two steps; 2. XMYU gated by TIE; 3. a kick capacitor from TIED with XMRV opened last (drawn, not kept) | the preamp's tail in reset, and VR settled from its operating point in the bench |
 | simulation_time (45 minutes) | see README | 1. 0.5 ns step cap; 2. decision cases as separate decks; 3. reltol 2e-4 in offset_loop; 4. core slots shared by count; 5. comparator configuration first; 6. step cap on the plain decks; 7. reltol 2e-4 in the converter decks; 8. trtol 10 and 14, abstol, vntol and the trapezoidal method on the offset-loop deck (not kept) | none on this circuit: offset_loop alone is about 43 minutes of the 8 cores |
-| step_recovery (1.5 LSB, project row) | 1 LSB at every corner (signoff sim, 25 December) | 1. divider units of 2 um (kept), 3 and 4 um; 2. wider gate reset switches (not kept) | |
-| step_decision_time (7 ns, project row) | 5.62 ns at slow_cold, 8.93 ns at typical and fast_hot, each from one decision just over 1 mV that came out wrong (steps bench on the extracted cells, 26 December) | 1. plates on the tracked input during the reset, to m25 and m26; 2. XMPR added; 3. the plan's revised release and plate timing, then the store from m23 fall (kept). See Store after a full-scale step | a conversion offset under 1 mV at every gate level, the residual_offset row's lever |
+| step_recovery (1.5 LSB, project row) | 1, 0 and 0 LSB at typical, slow_cold and fast_hot (steps bench on the extracted cells, 26 December) | 1. divider units of 2 um (kept), 3 and 4 um; 2. wider gate reset switches (not kept); 3. the first frame after reset starting at m23 (kept) | |
+| step_decision_time (7 ns, project row) | 5.61 ns at slow_cold, 8.93 ns at typical and fast_hot, each from one decision just over 1 mV that came out wrong (steps bench on the extracted cells, 26 December) | 1. plates on the tracked input during the reset, to m25 and m26; 2. XMPR added; 3. the plan's revised release and plate timing, then the store from m23 fall (kept). See Store after a full-scale step | a conversion offset under 1 mV at every gate level, the residual_offset row's lever |
 
 ## Logic
 

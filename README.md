@@ -23,61 +23,62 @@ This is the second cut. Every block is on transistors. The comparator's leaf cel
 
 ## Results
 
-The figures come from the sign-off rehearsal of 25 December from commit abf21df: `.ci/run` on a clean clone with an empty HOME on 8 cores, nothing else running, the comparator's configuration first, then the converter's, TRIM held at 1 because the trim procedure is not built. In both configurations the comparator's four drawn cells (tdamp_pd, vr_divider, preamp, level_shifter) are simulated as extracted, and the other cells as schematics. The rehearsal ended green: SIGNOFF PASS for the comparator and SIGNOFF OPEN for the converter, whose misses are all in signoff/pending. The rehearsal of 25 December from commit ff005b8, made the same way once the logic was added, ended the same and gave the same extremes on every analog row. The logic rows and the total power below come from it.
+The figures come from the CI run of 26 December from commit 96e3518: `.ci/run` on a clean clone with an empty HOME on 8 cores, the comparator's configuration first, then the converter's, TRIM held at 1 because the trim procedure is not built. In both configurations the comparator's four drawn cells (tdamp_pd, vr_divider, preamp, level_shifter) are simulated as extracted, and the other cells as schematics. The run ended green: SIGNOFF PASS for the comparator and SIGNOFF OPEN for the converter, whose misses are all in signoff/pending.
 
 Comparator, decision bench (limit 7 ns, 1 mV differential, every grid level, octant edge and 191 LSB move):
 
 | Run | typical | slow_cold | fast_hot | Met |
 |---|---|---|---|---|
-| extracted, comparator configuration (rehearsal) | 2.92 ns | 5.89 ns | 1.74 ns | yes |
-| extracted, forsac configuration (rehearsal) | 2.92 ns | 5.89 ns | 1.74 ns | yes |
+| extracted, comparator configuration (CI run) | 2.93 ns | 5.90 ns | 1.74 ns | yes |
+| extracted, forsac configuration (CI run) | 2.93 ns | 5.90 ns | 1.74 ns | yes |
 | schematic, `make decision-schematic` of 25 December, commit 5af004a (10 kOhm divider) | 2.00 ns | 4.20 ns | 1.18 ns | yes |
 
-Gate level error (project row, 5 mV) 0.55, 2.50 and 1.25 mV, and input error (project row, 0.1 mV) 0.46, 1.19 and 0.59 mV at typical, slow_cold and fast_hot (rehearsal). The comparator configuration also passes DRC, LVS and extraction of the four cells and catches its planted layout fault. The decision bench starts every case from one state of the loop's dither, and with other pumps the other state missed -1 mV decisions with the gates far below VR, so the row is marginal at slow_cold and fast_hot (signoff/pending, decision_dither).
+Gate level error (project row, 5 mV) 1.58, 3.43 and 0.20 mV, and input error (project row, 0.1 mV) 0.45, 1.20 and 0.58 mV at typical, slow_cold and fast_hot (CI run). The comparator configuration also passes DRC, LVS and extraction of the four cells and catches its planted layout fault. The decision bench starts every case from one state of the loop's dither, and with other pumps the other state missed -1 mV decisions with the gates far below VR, so the row is marginal at slow_cold and fast_hot (signoff/pending, decision_dither).
 
-Comparator noise, estimate from .noise (limit 0.3 mV): extracted preamp and shifter 0.295, 0.247 and 0.352 mV at typical, slow_cold and fast_hot (rehearsal); schematic 0.310, 0.247 and 0.369 mV (`signoff sim signoff/forsac.toml noise --corner CORNER --schematic`, 25 December, commit 5af004a). The extracted estimate misses at fast_hot, the schematic one at typical and fast_hot.
+Comparator noise, estimate from .noise (limit 0.3 mV): extracted preamp and shifter 0.296, 0.252 and 0.356 mV at typical, slow_cold and fast_hot (CI run); schematic 0.310, 0.247 and 0.369 mV (`signoff sim signoff/forsac.toml noise --corner CORNER --schematic`, 25 December, commit 5af004a). The extracted estimate misses at fast_hot, the schematic one at typical and fast_hot.
 
-Converter (forsac configuration, rehearsal):
+Converter (forsac configuration, CI run):
 
 | Row | Limit | typical | slow_cold | fast_hot | Met |
 |---|---|---|---|---|---|
-| function_typical, grid_linearity (fit error) | 1.5 LSB | 1.25 | 1.25 | 1.25 | yes |
-| step_recovery (project row) | 1.5 LSB | 1 | 1 | 1 | yes |
-| hold_settling | 0.6 mV | 0.362 | 0.498 | 0.561 | yes |
-| residual_offset (10 mismatch samples, typical) | 0.6 mV | 1.32 to 2.09 (1.77 without mismatch) | 1.66 | 1.26 | no |
-| loop_stability (ripple) | 1 LSB | 0.81 (up to 1.54 over the samples) | 1.39 | 1.50 | no |
-| loop_startup | 0.6 mV | 1.83 | 1.10 | 1.12 | no |
-| loop_gate_level (project row) | 5 mV | 0.24 | 2.84 | 4.11 | yes |
-| hold_droop (project row) | 0.12 mV | 1.02 | 0.78 | 17.9 | no |
+| function_typical, grid_linearity (fit error) | 1.5 LSB | 0.964 | 1.000 | 1.500 | yes |
+| step_recovery (project row) | 1.5 LSB | 1 | 0 | 0 | yes |
+| step_decision_time (project row) | 7 ns | 8.93 | 5.61 | 8.93 | no |
+| hold_settling | 0.6 mV | 0.308 | 0.394 | 0.589 | yes |
+| residual_offset (10 mismatch samples, typical) | 0.6 mV | 1.59 to 2.07 (1.78 without mismatch) | 1.66 | 1.26 | no |
+| loop_stability (ripple) | 1 LSB | 0.83 (up to 1.99 over the samples) | 1.77 | 1.44 | no |
+| loop_startup | 0.6 mV | 1.79 | 1.13 | 1.09 | no |
+| loop_gate_level (project row) | 5 mV | 0.83 | 3.84 | 2.95 | yes |
+| hold_droop (project row) | 0.12 mV | 1.03 | 0.80 | 17.9 | no |
 | pump TRIM 0 and TRIM 7 steps, up over down, droop (project rows) | 0.1 mV, 0.6 mV, 2, 0.1 step | 0.057 and 1.63 mV, 1.18, 0.043 | 0.051 and 1.41 mV, 1.20, 0.031 | 0.065 and 1.81 mV, 1.16, 0.034 | yes |
-| power, analog supply and input source only | | 102.9 | | | |
+| power, analog supply and input source only | | 103.4 | | | |
 
-The comparator decides within 6 ns at every corner, the grid and the step bench meet their rows at every corner, and the loop keeps the gates within 5 mV of their level. The VR divider is now 24 kOhm (5 kOhm at VR): after a full-scale step the gate resets push about 0.7 pC through VR, and with 10 kOhm it was still 90 mV high at slow_cold when the next conversion began, which read 1023. It costs 30 uW, most of the rise in analog power from 68.9 uW. What remains is the conversion offset that the loop can't see (about -0.4 to -1.7 mV after its last update) with the TRIM 1 dither on top of it, the comparator's noise at fast_hot and the hold droop at fast_hot. The model rows are not built. signoff/pending lists every open item with its reason and attempts, and CI prints it.
+The comparator decides within 6 ns at every corner, and the grid and the step bench meet their rows at every corner, the grid at fast_hot exactly on its limit with level 0 one code high. In the second conversion after a full-scale step every trial of 1 mV or more decides within 5.61 ns, except one trial just over 1 mV at typical and one at fast_hot that come out the wrong way, which the step_decision_time row counts as a whole 8.93 ns phase. The VR divider is now 24 kOhm (5 kOhm at VR): after a full-scale step the gate resets push about 0.7 pC through VR, and with 10 kOhm it was still 90 mV high at slow_cold when the next conversion began, which read 1023. It costs 30 uW, most of the rise in analog power from 68.9 uW. What remains is the conversion offset that the loop can't see (about -0.5 to -1.7 mV after its last update) with the TRIM 1 dither on top of it, which also decides those wrong trials and moves the grid's codes by about one from one conversion to the next, the comparator's noise at fast_hot and the hold droop at fast_hot. The model rows are not built. signoff/pending lists every open item with its reason and attempts, and CI prints it.
 
 ### Logic and total power
 
-forsac_ctrl is checked in Icarus around a behavioural stand-in of the analog top, on the RTL and on the netlist that Yosys maps onto the kit's cells. The stand-in samples VIN when SAMPLE falls, floats the DAC's top plate from the release of DAC_RST, lets each level shifter keep the charge it held when G_RST let go, and decides with an offset that its own pump model corrects while CP_EN is high. The bench converts the grid, every code's centre up and down, both sides of each octant edge, full-scale steps both ways, the rails and 300 random inputs (2442 conversions). It checks every code, the estimate on the DAC when the gates are released, each control's edges against one table of the frame (master cycle and clock edge), and that the pump moves three times a frame with OC_EN high and never with it low. The reset test asserts RST_N at power-up and 42 more times at points spread over the frame, and looks for unknown outputs every quarter cycle and just after each clock edge.
+forsac_ctrl is checked in Icarus around a behavioural stand-in of the analog top, on the RTL and on the netlist that Yosys maps onto the kit's cells. The stand-in samples VIN when SAMPLE falls, floats the DAC's top plate from the release of DAC_RST, lets each level shifter keep the charge it held when G_RST let go, and decides with an offset that its own pump model corrects while CP_EN is high. The bench converts the grid, every code's centre up and down, both sides of each octant edge, full-scale steps both ways, the rails and 300 random inputs (2443 conversions). It checks every code, the estimate on the DAC when the gates are released, each control's edges against one table of the frame (master cycle and clock edge), and that the pump moves three times a frame with OC_EN high and never with it low. The reset test asserts RST_N at power-up and 42 more times at points spread over the frame, and looks for unknown outputs every quarter cycle and just after each clock edge.
 
 | Row | Limit | Figure | Run | Met |
 |---|---|---|---|---|
-| logic_bench, failed checks | 0 | 0 on the RTL and 0 on the netlist | rehearsal from ff005b8 | yes |
-| logic_reset, unknown looks after reset | 0 | 0 on the RTL and 0 on the netlist | rehearsal from ff005b8 | yes |
-| flow_routing, routing violations | 0 | 0 DRC errors after detailed routing, 0 antenna nets | rehearsal from ff005b8 | yes |
-| flow_setup, worst setup slack at slow and fast, 5 % derate | 0 ns | 1.303 ns (slow 1.303, fast 2.234) | rehearsal from ff005b8 | yes |
-| flow_hold, worst hold slack at slow and fast, 5 % derate | 0 ns | 0.099 ns (slow 0.372, fast 0.099) | rehearsal from ff005b8 | yes |
+| logic_bench, failed checks | 0 | 0 on the RTL and 0 on the netlist | CI run from 96e3518 | yes |
+| logic_reset, unknown looks after reset | 0 | 0 on the RTL and 0 on the netlist | CI run from 96e3518 | yes |
+| flow_routing, routing violations | 0 | 0 DRC errors after detailed routing, 0 antenna nets | CI run from 96e3518 | yes |
+| flow_setup, worst setup slack at slow and fast, 5 % derate | 0 ns | 1.108 ns (slow 1.108, fast 2.152) | CI run from 96e3518 | yes |
+| flow_hold, worst hold slack at slow and fast, 5 % derate | 0 ns | 0.100 ns (slow 0.369, fast 0.100) | CI run from 96e3518 | yes |
 
 The flow bench runs the kit's stock OpenROAD flow on forsac_ctrl (140 um square die, clock tree of sg13g2_buf_1) and times the routed block with its extracted wires in OpenSTA, once with the slow Liberty (1.08 V, 125 C) and once with the fast one (1.32 V, -40 C), under the constraints' 5 % derate. The flow itself takes about 80 s on 4 cores.
 
-The power bench adds the logic's share to the transistor runs. It runs the same flow, simulates the routed netlist with its SDF delays at typical through 100 conversions of the 48.8 kHz tone in the logic bench (which must pass, with every output settled within 3 ns of its edge), and reads the logic's power from OpenSTA with the typical Liberty, the extracted wires and that activity. At typical (rehearsal from ff005b8, extracted comparator cells, the same as `signoff sim signoff/forsac.toml power --corner typical` before it):
+The power bench adds the logic's share to the transistor runs. It runs the same flow, simulates the routed netlist with its SDF delays at typical through 100 conversions of the 48.8 kHz tone in the logic bench (which must pass, with every output settled within 3 ns of its edge), and reads the logic's power from OpenSTA with the typical Liberty, the extracted wires and that activity. At typical (CI run from 96e3518, extracted comparator cells):
 
 | Share | Power |
 |---|---|
-| analog supply | 102.67 uW |
-| input source | 0.20 uW |
-| logic: 43 flops 74 uW, clock tree 31 uW, gates, port and hold buffers 27 uW | 131.75 uW |
-| total, power row (limit 260 uW) | 234.62 uW, met |
+| analog supply | 103.19 uW |
+| input source | 0.23 uW |
+| logic: 43 flops 73.7 uW, clock tree 33.5 uW, gates, port and hold buffers 38.7 uW | 145.82 uW |
+| total, power row (limit 260 uW) | 249.24 uW, met |
 
-The logic takes more than the 90 uW that the budget gives it, mostly the flops' clock energy at 56 MHz and the tree that drives them, so the margin of the power row is 25 uW.
+The logic takes more than the 90 uW that the budget gives it, mostly the flops' clock energy at 56 MHz and the tree that drives them, so the margin of the power row is 11 uW. The logic's share moves by several uW with each change of the RTL, as the flow places and routes it afresh (131.75 uW in the rehearsal from commit ff005b8, 135.83 uW in the CI run from commit e11870b).
 
 The octant-edge run (`make octant-edges`, schematic at typical, 24 December, an earlier comparator) takes its inputs from the measured transfer. It straddles all seven edges, and every step is 8 or 9 codes (doc/long_runs.md). The corner crossings (`make crossings`, 25 December) are in doc/long_runs.md too.
 
@@ -98,7 +99,7 @@ make test     # the project's own tests
 
 `make signoff` runs the whole sign-off of both configurations, and `.ci/run` is what CI runs. `make logic` runs the logic bench and reset test in build/logic, and `make flow` takes forsac_ctrl through the stock flow in build/flow. `make layout` draws the comparator's cells into build/gds and checks LU.b and the wide-line spacing rules on them with the project's own script. The long runs that CI can't hold are make targets whose results are kept in doc/long_runs.md: `make octant-edges`, `make loop-2000`, `make gate-hold`, `make decision-schematic`, `make offset-gate` and `make crossings`. `make tables` makes the gm/ID and delay tables of sg13_lv_nmos and sg13_lv_pmos that the cells were sized from (into build/sizing).
 
-The sign-off of both configurations took 82 minutes of wall time on 8 cores (4898 s) in the rehearsal of 25 December from commit ff005b8, and the whole `.ci/run` 84.5 minutes, against the 45 minutes aimed at (62 and 64 minutes in the rehearsal from commit abf21df, before the logic's benches). Within it the flow bench took 117 s (80 s on its own with 4 cores), the power bench runs the same flow once more for the logic's share, and the logic bench takes about 20 s. The offset-loop bench alone is about 36 minutes of the 8 cores; the profile is in doc/design_notes.md.
+The sign-off of both configurations took 67 minutes of wall time on 8 cores (4011 s) in the CI run of 26 December from commit e11870b, with nothing else running, and the whole `.ci/run` 69.5 minutes, against the 45 minutes aimed at. The CI run from commit 96e3518 took 91.7 minutes in all, with scratch simulations on two more cores for part of it. In the rehearsal from commit ff005b8 the flow bench took 117 s (80 s on its own with 4 cores), the power bench runs the same flow once more for the logic's share, and the logic bench takes about 20 s. The offset-loop bench alone is about 36 minutes of the 8 cores; the profile is in doc/design_notes.md.
 
 ## Files
 

@@ -1,10 +1,10 @@
 # Forsac
 
-Forsac is a 10-bit, 2 MS/s separated-block SAR ADC hard macro on IHP SG13G2 for IoT sensor nodes. The input is sampled on its own 0.5 pF hold capacitor, apart from the DAC, so a sensor readout with 10 kOhm output impedance drives it directly, rail to rail, from one 1.2 V supply (1.08 to 1.32 V, -40 to 85 C). The DAC's bottom plates swing between VSS and VDD, so every code is a fraction of the supply and the converter is ratiometric.
+Forsac is a 10-bit, 2 MS/s separated-block SAR ADC hard macro on IHP SG13G2 for IoT sensor nodes. The input is sampled on its own 0.5 pF hold capacitor, apart from the DAC, so a sensor readout with 10 kOhm output impedance drives it directly, rail to rail, from one 1.2 V supply (1.08 to 1.32 V, -40 to 85 C). The rows hold for a 10 kOhm source with no added capacitance at VIN. With 1 pF there (a pad with ESD, or the sensor's own capacitance) the hold row fails. The DAC's bottom plates swing between VSS and VDD, so every code is a fraction of the supply and the converter is ratiometric.
 
 Because the hold node and the DAC meet only at the comparator, the comparator's common mode follows the input. Two capacitive level shifters put the PMOS input pair near the same gate voltage at every input level, using the estimate E = 128 x DOUT[9:7] + 64 of the previous conversion. A time-domain loop then cancels the remaining offset by tuning the pair's n-well bodies through a charge pump, with three updates in every sampling window.
 
-This is the second cut. Every block is on transistors. The comparator's leaf cells tdamp_pd, vr_divider, preamp and level_shifter are drawn by layout/comparator.py from the kit's PCells, pass DRC and LVS, and every bench simulates their extracted netlists; the comparator's own configuration signs off with its decision bench met at every corner. charge_pump is drawn but not signed off yet, and the other blocks are schematics with estimated wire loads and junction areas. forsac_ctrl is finished as synthesisable logic with its own bench, reset test and stock flow. The model and the trim come next. What is not met or not built is listed in signoff/pending.
+This is the second cut. Every block is on transistors. The comparator's leaf cells tdamp_pd, vr_divider, preamp and level_shifter are drawn by layout/comparator.py from the kit's PCells, pass DRC and LVS, and every bench simulates their extracted netlists; the comparator's own configuration signs off with its decision bench met at every corner. charge_pump is drawn, but the drawing fails: its island wiring makes each body step several times the schematic's, and the converter with it fails the grid row at every corner, so the sign-off keeps the pump's schematic. The other blocks are schematics with estimated wire loads and junction areas. forsac_ctrl is finished as synthesisable logic with its own bench, reset test and stock flow. The model and the trim come next. What is not met or not built is listed in signoff/pending.
 
 ## Block diagram
 
@@ -145,6 +145,8 @@ A conversion takes 28 cycles of the 56 MHz master clock. Each control changes on
 | m25 | r | The DAC takes E, and both plates move to VDAC. |
 | m26 | f | G_RST off, with both plates on VDAC holding E. |
 | m27 | r | Both plates move to VH, 17.9 ns before update 1. |
+
+A conversion whose input moved by more than 191 LSB since the previous conversion is not guaranteed. After a full-scale step the first code is wrong and the next conversion at the same input is right.
 
 The store of the estimate starts as soon as the last decision is made. The gates are reset while both plates sit on the input that the sampler now tracks, so the reset's charge comes from the source and VR. After a full-scale step that charge reaches 0.7 pC, and taken through plates on the DAC, whose top plate floats, it would move the stored estimate by up to 0.2 V. The plates join the DAC for the last 26.8 ns of the reset, and the plate charge that they bring there leaves the stored reference at about V_E + 0.27 (VIN - V_E), a little nearer the input than E itself.
 

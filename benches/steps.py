@@ -101,10 +101,10 @@ def step_run(name, before, after, vdd):
                          extra_meas=decision_measures(vdd) + stress_measures())
 
 
-def frame_codes(codes):
+def frame_codes(codes, frames=FRAMES):
     """One code per conversion, each taken at its own m24 edge."""
-    if len(codes) != FRAMES:
-        raise ValueError(f"{len(codes)} conversions instead of {FRAMES}")
+    if len(codes) != frames:
+        raise ValueError(f"{len(codes)} conversions instead of {frames}")
     for k, (time_s, _) in enumerate(codes):
         expected = converter.frame_start_ns(k) + 24 * PERIOD
         if abs(time_s * 1e9 - expected) > PERIOD / 2:

@@ -123,8 +123,8 @@ XDNCLEARN1 dn_clear dn_pre_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.
 XDNCLEARN2 dn_clear window VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * BP hold
-XHOLDBP BP VSS cap_cmim w=44u l=44u ; 2.91 pF, sets the steps with the islands below
-XSTEPBP BP release cap_cmim w=17.8u l=17.8u ; 0.48 pF, 0.14 of the body's capacitance
+XHOLDBP BP VSS cap_cmim w=56u l=56u ; 4.71 pF, sets the steps with the islands below: TRIM 1 about 2 mV of BP - BN, 0.33 mV at the input
+XSTEPBP BP release cap_cmim w=22.6u l=22.6u ; 0.77 pF, 0.14 of the body's capacitance
 
 * Every path onto a body is a stack of two PMOS whose middle node floats while the body is held.
 * The far device sees the island at VSS and its own source below VDD, so it is off by more than
@@ -162,7 +162,7 @@ XRAISEBASECLRBP bp_raise_base dn_clear VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0
 XRAISEBASECAPBP bp_raise_base VSS cap_cmim w=1.28u l=1.28u ; about six times the lowering base island
 
 * BP raise, trim, and precharge
-XRAISETRIMBP BP dn_raise_go_b bp_raise_trim_mid VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; about 3 kOhm with the set device, so CP_PRE fills the body in 60 ns at slow_cold
+XRAISETRIMBP BP dn_raise_go_b bp_raise_trim_mid VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; about 3 kOhm with the set device: CP_PRE, high in reset and for about 100 ns after it, fills the 5.5 pF body, a time constant of 17 ns at slow_cold
 XRAISETRIMFARBP bp_raise_trim_mid dn_raise_go_b bp_raise_trim VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XRAISETRIMSETBP bp_raise_trim dn_set_b VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XRAISETRIMCLRBP bp_raise_trim dn_clear VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; clears 100 fF in a few ns
@@ -179,8 +179,8 @@ XRAISECAP2CBP bp_raise_cap2 VSS cap_cmim w=2.85u l=2.85u
 XRAISECAP2DBP bp_raise_cap2 VSS cap_cmim w=2.85u l=2.85u
 
 * BN hold
-XHOLDBN BN VSS cap_cmim w=44u l=44u
-XSTEPBN BN release cap_cmim w=17.8u l=17.8u
+XHOLDBN BN VSS cap_cmim w=56u l=56u
+XSTEPBN BN release cap_cmim w=22.6u l=22.6u
 
 * BN lowering, base
 XLOWERBASEBN BN dn_base_b bn_lower_base_mid VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u

@@ -188,3 +188,21 @@ One independent pass, given the specification and the plan with the change, work
      - serious
      - Reset on the tracked input from m23 fall; XMPR.
      - step_decision_time
+
+Grid in sequence
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Q1
+     - Levels converted in sequence met the TRIM 1 dither in either phase: grid in sequence 1.58 LSB at typical and fast_hot.
+     - minor
+     - Bodies of 4.71 pF, so each pump step is 0.6 times as large.
+     - grid_sequence

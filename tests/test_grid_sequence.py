@@ -1,0 +1,92 @@
+"""The grid-in-sequence bench's own readings."""
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import converter  # noqa: E402
+import grid_sequence as gs  # noqa: E402
+import measure  # noqa: E402
+from test_steps import listing  # noqa: E402
+
+PERIOD = converter.MASTER_PERIOD_NS
+
+
+def test_each_move_falls_in_the_hold_before_the_levels_first_conversion():
+    for position in range(1, 4):
+        before = gs.first_frame(position) - 1
+        sample_rises = converter.frame_start_ns(before) + 27 * PERIOD
+        t = gs.change_ns(position)
+        assert t == pytest.approx(sample_rises - 250.0)
+        # after the sampling instant of that conversion, and well before SAMPLE rises
+        assert converter.frame_start_ns(before) + 4 * PERIOD < t < sample_rises - 10 * PERIOD
+    assert [gs.first_frame(p) for p in range(4)] == [0, 5, 7, 9]
+    assert [gs.scored_frame(p) for p in range(4)] == [4, 6, 8, 10]
+    assert gs.FRAMES == 11
+
+
+def test_source_steps_through_the_levels_in_order():
+    points = gs.source_points([0.1, 0.9, 0.3, 0.7])
+    assert points[0] == (0.0, 0.1)
+    assert [v for _, v in points] == [0.1, 0.1, 0.9, 0.9, 0.3, 0.3, 0.7]
+    times = [t for t, _ in points]
+    assert times == sorted(times)
+    assert points[2][0] - points[1][0] == pytest.approx(0.2)
+
+
+def test_scored_codes_are_the_second_of_each_level(tmp_path):
+    codes = [512, 35, 33, 33, 32, 33, 900, 1010, 180, 170, 871]
+    path = listing(tmp_path / "dout.txt", codes)
+    assert gs.scored_codes(converter.read_codes(path)) == [32, 900, 180, 871]
+
+
+def test_a_missing_or_late_conversion_fails(tmp_path):
+    path = listing(tmp_path / "dout.txt", [512, 35, 33, 33, 32, 33, 900, 1010, 180, 170])
+    with pytest.raises(ValueError):
+        gs.scored_codes(converter.read_codes(path))
+    path = listing(tmp_path / "late.txt", [512] * 11, shift_ns=-PERIOD)
+    with pytest.raises(ValueError):
+        gs.scored_codes(converter.read_codes(path))
+
+
+def test_residuals_carry_the_sign_and_size_of_a_code_off_the_line():
+    levels = measure.grid_levels(1.2)
+    line = [41 + 134 * k for k in range(8)]
+    # a lone code 3 high keeps 1 - 1/8 - (3 - 3.5)^2 / 42 of it as its own residual
+    kept = 3 * (1 - 1 / 8 - 0.25 / 42)
+    high = list(line)
+    high[3] += 3
+    residuals = gs.residuals_lsb(levels, high)
+    assert residuals[3] == pytest.approx(kept, abs=1e-6)
+    assert all(r < 0 for k, r in enumerate(residuals) if k != 3)
+    low = list(line)
+    low[3] -= 3
+    assert gs.residuals_lsb(levels, low)[3] == pytest.approx(-kept, abs=1e-6)
+
+
+def test_sampled_inputs_are_read_and_a_short_or_garbled_file_fails(tmp_path):
+    path = tmp_path / "sampled.txt"
+    path.write_text("4.8e-02 1.152 0.2057 0.9463\n")
+    assert gs.read_sampled(path, 4) == pytest.approx([0.048, 1.152, 0.2057, 0.9463])
+    path.write_text("4.8e-02 1.152 0.2057\n")
+    with pytest.raises(ValueError):
+        gs.read_sampled(path, 4)
+    path.write_text("4.8e-02 1.152 nothing 0.9463\n")
+    with pytest.raises(ValueError):
+        gs.read_sampled(path, 4)
+    with pytest.raises(FileNotFoundError):
+        gs.read_sampled(tmp_path / "absent.txt", 4)
+
+
+def test_vin_is_read_at_each_scored_sampling_instant():
+    lines = gs.sampling_measures((0, 7, 1, 6))
+    finds = [line for line in lines if " find v(vin) at=" in line]
+    assert len(finds) == 4
+    for position, line in enumerate(finds):
+        at = float(line.split("at=")[1].rstrip("n"))
+        assert at == pytest.approx(converter.frame_start_ns(gs.scored_frame(position)) + 4 * PERIOD, abs=1e-3)
+
+
+def test_the_orders_cover_every_level_once():
+    assert sorted(k for order in gs.ORDERS.values() for k in order) == list(range(8))

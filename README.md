@@ -43,17 +43,18 @@ Converter (forsac configuration, CI run):
 |---|---|---|---|---|---|
 | function_typical, grid_linearity (fit error) | 1.5 LSB | 0.964 | 1.000 | 1.500 | yes |
 | step_recovery (project row) | 1.5 LSB | 1 | 0 | 0 | yes |
-| step_decision_time (project row) | 7 ns | 8.93 | 5.61 | 8.93 | no |
+| grid_sequence (project row, levels in sequence), 4.71 pF bodies | 1.5 LSB | 1.000 | 0.893 | 1.333 | yes |
+| step_decision_time (project row), 4.71 pF bodies | 7 ns | 2.71 | 5.70 | 1.58 | yes |
 | hold_settling | 0.6 mV | 0.308 | 0.394 | 0.589 | yes |
 | residual_offset (10 mismatch samples, typical) | 0.6 mV | 1.59 to 2.07 (1.78 without mismatch) | 1.66 | 1.26 | no |
-| loop_stability (ripple) | 1 LSB | 0.83 (up to 1.99 over the samples) | 1.77 | 1.44 | no |
-| loop_startup | 0.6 mV | 1.79 | 1.13 | 1.09 | no |
+| loop_stability (ripple), 4.71 pF bodies | 1 LSB | 0.547 | 0.642 | 0.562 | yes |
+| loop_startup, 4.71 pF bodies | 0.6 mV | 1.46 | 0.66 | 1.01 | no |
 | loop_gate_level (project row) | 5 mV | 0.83 | 3.84 | 2.95 | yes |
 | hold_droop (project row) | 0.12 mV | 1.03 | 0.80 | 17.9 | no |
 | pump TRIM 0 and TRIM 7 steps, up over down, droop (project rows) | 0.1 mV, 0.6 mV, 2, 0.1 step | 0.057 and 1.63 mV, 1.18, 0.043 | 0.051 and 1.41 mV, 1.20, 0.031 | 0.065 and 1.81 mV, 1.16, 0.034 | yes |
 | power, analog supply and input source only | | 103.4 | | | |
 
-The comparator decides within 6 ns at every corner, and the grid and the step bench meet their rows at every corner, the grid at fast_hot exactly on its limit with level 0 one code high. In the second conversion after a full-scale step every trial of 1 mV or more decides within 5.61 ns, except one trial just over 1 mV at typical and one at fast_hot that come out the wrong way, which the step_decision_time row counts as a whole 8.93 ns phase. The VR divider is now 24 kOhm (5 kOhm at VR): after a full-scale step the gate resets push about 0.7 pC through VR, and with 10 kOhm it was still 90 mV high at slow_cold when the next conversion began, which read 1023. It costs 30 uW, most of the rise in analog power from 68.9 uW. What remains is the conversion offset that the loop can't see (about -0.5 to -1.7 mV after its last update) with the TRIM 1 dither on top of it, which also decides those wrong trials and moves the grid's codes by about one from one conversion to the next, the comparator's noise at fast_hot and the hold droop at fast_hot. The model rows are not built. signoff/pending lists every open item with its reason and attempts, and CI prints it.
+Rows marked 4.71 pF bodies come from `signoff sim` runs of 26 December on the extracted comparator cells with the present pump, whose bodies are 4.71 pF (2.91 pF in the CI run): each pump step is about 0.64 times as large, 2 mV of BP - BN at TRIM 1, 0.33 mV at the input. grid_sequence converts the grid levels one after another (0, 7, 1, 6 and 2, 5, 3, 4, each twice after three conversions of the first, the source moved in the previous conversion's hold), so the scored codes meet the loop's dither in whichever phase the sequence leaves; with the 2.91 pF bodies it read 1.583, 1.202 and 1.583 LSB. The comparator decides within 6 ns at every corner, and the grid and the step bench meet their rows at every corner, the grid at fast_hot exactly on its limit (1.50 LSB, also with the 4.71 pF bodies). In the second conversion after a full-scale step every trial of 1 mV or more decides within 5.70 ns with the 4.71 pF bodies; with the 2.91 pF bodies one trial just over 1 mV at typical and one at fast_hot came out the wrong way. The VR divider is now 24 kOhm (5 kOhm at VR): after a full-scale step the gate resets push about 0.7 pC through VR, and with 10 kOhm it was still 90 mV high at slow_cold when the next conversion began, which read 1023. It costs 30 uW, most of the rise in analog power from 68.9 uW. What remains is the conversion offset that the loop can't see (about -0.5 to -1.7 mV after its last update) with the TRIM 1 dither on top of it, which can still move a grid code by one from one conversion to the next, the comparator's noise at fast_hot and the hold droop at fast_hot. The model rows are not built. signoff/pending lists every open item with its reason and attempts, and CI prints it.
 
 ### Logic and total power
 

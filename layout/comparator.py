@@ -828,7 +828,10 @@ def charge_pump():
         x = tab_x - 0.92 if number % 2 == 0 else tab_x + 0.92 - side
         plate, top = mim(d, side, x, mim_top - side)
         tab_y = mim_top + 1.21
-        top_plate_tab(d, tab_x, tab_y, tab_x, tab_x, mim_top - 1.0, tab_y)
+        # The tab lies flush with the PCell's top plate on its outer side, so that the two leave no
+        # step whose corners come closer than TM1.a's 1.64 um.
+        edge = top[0] if number % 2 == 0 else top[2] - 1.64
+        top_plate_tab(d, tab_x, tab_y, edge, edge + 1.64, mim_top - 1.0, tab_y)
         d.stack(2, 4, tab_x, tab_y, pad=0.4)
         track = bank.tracks[top_net] + TRACK_WIDTH / 2
         low, high = bank.ends[top_net]

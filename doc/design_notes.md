@@ -313,6 +313,8 @@ Each limit below stays in signoff/pending with its best figure (sign-off rehears
 
 **Off-grid shapes.** Averaged centres gave off-grid wires and 0.189 um vias (V2.a to TV1.a). Everything is snapped to the 5 nm grid.
 
+**Hold tab step on TopMetal1 (TM1.a).** With the 56 um hold capacitors the drawn pump gave two markers of TM1.a in the kit's DRC (a scratch DRC run of the pump, which the sign-off does not check): the kit's PCell draws its TopMetal1 0.05 um outside a 44 um MIM but 0.28 um inside a 56 um one, so the BN hold's top-plate tab, placed from the MIM's edge, stood 0.37 um past the PCell's top plate on its outer side, and the tab's lower corner and the plate's upper edge came 1.46 um apart across the step. The tab now lies flush with the PCell's top plate on that side, and the same DRC run passes; the other cells' drawings are unchanged.
+
 **Small MIMs.** Below about 1.64 um the cmim PCell draws TopMetal1 narrower than TM1.a, and on a minimum MIM the bottom-plate Metal5 came 0.11 um from the top plate's via pad (M5.b). A 1.64 um TopMetal1 tab covers the PCell's own, and the bottom-plate strip overhangs the plate.
 
 **Riser short in charge_pump.** A Metal3 riser below the routing channel hit a track that runs down to its own row and shorted BP to notrim. Risers now go beside the rows or in empty gaps.

@@ -23,17 +23,17 @@ This is the second cut. Every block is on transistors. The comparator's leaf cel
 
 ## Results
 
-The figures come from the CI run of 26 December from commit 96e3518: `.ci/run` on a clean clone with an empty HOME on 8 cores, the comparator's configuration first, then the converter's, TRIM held at 1 because the trim procedure is not built. In both configurations the comparator's four drawn cells (tdamp_pd, vr_divider, preamp, level_shifter) are simulated as extracted, and the other cells as schematics. The run ended green: SIGNOFF PASS for the comparator and SIGNOFF OPEN for the converter, whose misses are all in signoff/pending.
+The figures come from the CI run of 27 December from commit 6bd5c98 (`.ci/run` on a clean clone with an empty HOME on 8 cores, the comparator's configuration first, then the converter's, TRIM held at 1 because the trim procedure is not built) unless a row names another run. In both configurations the comparator's four drawn cells (tdamp_pd, vr_divider, preamp, level_shifter) are simulated as extracted, and the other cells as schematics. That run did not end green. The comparator's configuration gave SIGNOFF PASS; the converter's gave SIGNOFF FAIL, because grid at slow_cold and fast_hot, grid_sequence at every corner, the power bench's logic share and two of the ten mismatch samples ran out of their time-outs while their decks waited for core slots. Its machine took 2.1 to 2.3 times as long for every deck as the one of the earlier runs, and the sign-off took 8694 s (signoff/pending, simulation_time). Every other row gave its figure, and every row met before was met again. The figures it left out come from `signoff sim` runs of 27 December on commit 02b3a11, which has the same circuit: grid_sequence at the three corners, and grid at slow_cold and fast_hot. Those benches now have 60 minutes each.
 
 Comparator, decision bench (limit 7 ns, 1 mV differential, every grid level, octant edge and 191 LSB move):
 
 | Run | typical | slow_cold | fast_hot | Met |
 |---|---|---|---|---|
-| extracted, comparator configuration (CI run) | 2.93 ns | 5.90 ns | 1.74 ns | yes |
-| extracted, forsac configuration (CI run) | 2.93 ns | 5.90 ns | 1.74 ns | yes |
+| extracted, comparator configuration (CI run) | 2.88 ns | 5.92 ns | 1.75 ns | yes |
+| extracted, forsac configuration (CI run) | 2.88 ns | 5.92 ns | 1.75 ns | yes |
 | schematic, `make decision-schematic` of 25 December, commit 5af004a (10 kOhm divider) | 2.00 ns | 4.20 ns | 1.18 ns | yes |
 
-Gate level error (project row, 5 mV) 1.58, 3.43 and 0.20 mV, and input error (project row, 0.1 mV) 0.45, 1.20 and 0.58 mV at typical, slow_cold and fast_hot (CI run). The comparator configuration also passes DRC, LVS and extraction of the four cells and catches its planted layout fault. The decision bench starts every case from one state of the loop's dither, and with other pumps the other state missed -1 mV decisions with the gates far below VR, so the row is marginal at slow_cold and fast_hot (signoff/pending, decision_dither).
+Gate level error (project row, 5 mV) 1.57, 3.42 and 0.20 mV, and input error (project row, 0.1 mV) 0.45, 1.20 and 0.58 mV at typical, slow_cold and fast_hot (CI run). The comparator configuration also passes DRC, LVS and extraction of the four cells and catches its planted layout fault. The decision bench starts every case from one state of the loop's dither, and with other pumps the other state missed -1 mV decisions with the gates far below VR, so the row is marginal at slow_cold and fast_hot (signoff/pending, decision_dither).
 
 Comparator noise, estimate from .noise (limit 0.3 mV): extracted preamp and shifter 0.296, 0.252 and 0.356 mV at typical, slow_cold and fast_hot (CI run); schematic 0.310, 0.247 and 0.369 mV (`signoff sim signoff/forsac.toml noise --corner CORNER --schematic`, 25 December, commit 5af004a). The extracted estimate misses at fast_hot, the schematic one at typical and fast_hot.
 
@@ -41,20 +41,20 @@ Converter (forsac configuration, CI run):
 
 | Row | Limit | typical | slow_cold | fast_hot | Met |
 |---|---|---|---|---|---|
-| function_typical, grid_linearity (fit error) | 1.5 LSB | 0.964 | 1.000 | 1.500 | yes |
-| step_recovery (project row) | 1.5 LSB | 1 | 0 | 0 | yes |
-| grid_sequence (project row, levels in sequence), 4.71 pF bodies | 1.5 LSB | 1.000 | 0.893 | 1.333 | yes |
-| step_decision_time (project row), 4.71 pF bodies | 7 ns | 2.71 | 5.70 | 1.58 | yes |
-| hold_settling | 0.6 mV | 0.308 | 0.394 | 0.589 | yes |
-| residual_offset (10 mismatch samples, typical) | 0.6 mV | 1.59 to 2.07 (1.78 without mismatch) | 1.66 | 1.26 | no |
-| loop_stability (ripple), 4.71 pF bodies | 1 LSB | 0.547 | 0.642 | 0.562 | yes |
-| loop_startup, 4.71 pF bodies | 0.6 mV | 1.46 | 0.66 | 1.01 | no |
-| loop_gate_level (project row) | 5 mV | 0.83 | 3.84 | 2.95 | yes |
+| function_typical, grid_linearity (fit error; slow_cold and fast_hot from signoff sim of 27 December) | 1.5 LSB | 0.667 | 1.250 | 1.500 | yes |
+| step_recovery (project row) | 1.5 LSB | 1 | 1 | 0 | yes |
+| grid_sequence (project row, levels in sequence; signoff sim of 27 December) | 1.5 LSB | 1.000 | 0.893 | 1.333 | yes |
+| step_decision_time (project row) | 7 ns | 2.71 | 5.70 | 1.58 | yes |
+| hold_settling | 0.6 mV | 0.307 | 0.394 | 0.588 | yes |
+| residual_offset (mismatch samples at typical, 8 of 10 finished) | 0.6 mV | 1.41 to 1.78 (1.44 without mismatch) | 1.56 | 1.01 | no |
+| loop_stability (ripple) | 1 LSB | 0.547 (up to 0.967 over the 8 samples) | 0.642 | 0.562 | yes |
+| loop_startup | 0.6 mV | 1.46 | 0.66 | 1.01 | no |
+| loop_gate_level (project row) | 5 mV | 1.14 | 4.62 | 2.98 | yes |
 | hold_droop (project row) | 0.12 mV | 1.03 | 0.80 | 17.9 | no |
-| pump TRIM 0 and TRIM 7 steps, up over down, droop (project rows) | 0.1 mV, 0.6 mV, 2, 0.1 step | 0.057 and 1.63 mV, 1.18, 0.043 | 0.051 and 1.41 mV, 1.20, 0.031 | 0.065 and 1.81 mV, 1.16, 0.034 | yes |
+| pump TRIM 0 and TRIM 7 steps, up over down, droop (project rows) | 0.1 mV, 0.6 mV, 2, 0.1 step | 0.036 and 1.06 mV, 1.10, 0.041 | 0.039 and 1.09 mV, 1.13, 0.018 | 0.038 and 1.14 mV, 1.09, 0.031 | yes |
 | power, analog supply and input source only | | 103.4 | | | |
 
-Rows marked 4.71 pF bodies come from `signoff sim` runs of 26 December on the extracted comparator cells with the present pump, whose bodies are 4.71 pF (2.91 pF in the CI run): each pump step is about 0.64 times as large, 2 mV of BP - BN at TRIM 1, 0.33 mV at the input. grid_sequence converts the grid levels one after another (0, 7, 1, 6 and 2, 5, 3, 4, each twice after three conversions of the first, the source moved in the previous conversion's hold), so the scored codes meet the loop's dither in whichever phase the sequence leaves; with the 2.91 pF bodies it read 1.583, 1.202 and 1.583 LSB. The comparator decides within 6 ns at every corner, and the grid and the step bench meet their rows at every corner, the grid at fast_hot exactly on its limit (1.50 LSB, also with the 4.71 pF bodies). In the second conversion after a full-scale step every trial of 1 mV or more decides within 5.70 ns with the 4.71 pF bodies; with the 2.91 pF bodies one trial just over 1 mV at typical and one at fast_hot came out the wrong way. The VR divider is now 24 kOhm (5 kOhm at VR): after a full-scale step the gate resets push about 0.7 pC through VR, and with 10 kOhm it was still 90 mV high at slow_cold when the next conversion began, which read 1023. It costs 30 uW, most of the rise in analog power from 68.9 uW. What remains is the conversion offset that the loop can't see (about -0.5 to -1.7 mV after its last update) with the TRIM 1 dither on top of it, which can still move a grid code by one from one conversion to the next, the comparator's noise at fast_hot and the hold droop at fast_hot. The model rows are not built. signoff/pending lists every open item with its reason and attempts, and CI prints it.
+The pump's bodies are 4.71 pF (2.91 pF until commit ecea8df), so each pump step is about 0.64 times what it was, 2 mV of BP - BN at TRIM 1, 0.33 mV at the input. grid_sequence converts the grid levels one after another (0, 7, 1, 6 and 2, 5, 3, 4, each twice after three conversions of the first, the source moved in the previous conversion's hold), so the scored codes meet the loop's dither in whichever phase the sequence leaves; with the 2.91 pF bodies it read 1.583, 1.202 and 1.583 LSB (signoff sim, 26 December). The comparator decides within 6 ns at every corner, and the grid and the step bench meet their rows at every corner, the grid at fast_hot exactly on its limit (1.50 LSB, as with the 2.91 pF bodies). In the second conversion after a full-scale step every trial of 1 mV or more decides within 5.70 ns; with the 2.91 pF bodies one trial just over 1 mV at typical and one at fast_hot came out the wrong way. The VR divider is now 24 kOhm (5 kOhm at VR): after a full-scale step the gate resets push about 0.7 pC through VR, and with 10 kOhm it was still 90 mV high at slow_cold when the next conversion began, which read 1023. It costs 30 uW, most of the rise in analog power from 68.9 uW. What remains is the conversion offset that the loop can't see (about -0.5 to -1.7 mV after its last update) with the TRIM 1 dither on top of it, which can still move a grid code by one from one conversion to the next, the comparator's noise at fast_hot and the hold droop at fast_hot. The model rows are not built. signoff/pending lists every open item with its reason and attempts, and CI prints it.
 
 ### Logic and total power
 
@@ -62,15 +62,15 @@ forsac_ctrl is checked in Icarus around a behavioural stand-in of the analog top
 
 | Row | Limit | Figure | Run | Met |
 |---|---|---|---|---|
-| logic_bench, failed checks | 0 | 0 on the RTL and 0 on the netlist | CI run from 96e3518 | yes |
-| logic_reset, unknown looks after reset | 0 | 0 on the RTL and 0 on the netlist | CI run from 96e3518 | yes |
-| flow_routing, routing violations | 0 | 0 DRC errors after detailed routing, 0 antenna nets | CI run from 96e3518 | yes |
-| flow_setup, worst setup slack at slow and fast, 5 % derate | 0 ns | 1.108 ns (slow 1.108, fast 2.152) | CI run from 96e3518 | yes |
-| flow_hold, worst hold slack at slow and fast, 5 % derate | 0 ns | 0.100 ns (slow 0.369, fast 0.100) | CI run from 96e3518 | yes |
+| logic_bench, failed checks | 0 | 0 on the RTL and 0 on the netlist | CI run from 6bd5c98 | yes |
+| logic_reset, unknown looks after reset | 0 | 0 on the RTL and 0 on the netlist | CI run from 6bd5c98 | yes |
+| flow_routing, routing violations | 0 | 0 DRC errors after detailed routing, 0 antenna nets | CI run from 6bd5c98 | yes |
+| flow_setup, worst setup slack at slow and fast, 5 % derate | 0 ns | 1.108 ns (slow 1.108, fast 2.152) | CI run from 6bd5c98 | yes |
+| flow_hold, worst hold slack at slow and fast, 5 % derate | 0 ns | 0.100 ns (slow 0.369, fast 0.100) | CI run from 6bd5c98 | yes |
 
 The flow bench runs the kit's stock OpenROAD flow on forsac_ctrl (140 um square die, clock tree of sg13g2_buf_1) and times the routed block with its extracted wires in OpenSTA, once with the slow Liberty (1.08 V, 125 C) and once with the fast one (1.32 V, -40 C), under the constraints' 5 % derate. The flow itself takes about 80 s on 4 cores.
 
-The power bench adds the logic's share to the transistor runs. It runs the same flow, simulates the routed netlist with its SDF delays at typical through 100 conversions of the 48.8 kHz tone in the logic bench (which must pass, with every output settled within 3 ns of its edge), and reads the logic's power from OpenSTA with the typical Liberty, the extracted wires and that activity. At typical (CI run from 96e3518, extracted comparator cells):
+The power bench adds the logic's share to the transistor runs. It runs the same flow, simulates the routed netlist with its SDF delays at typical through 100 conversions of the 48.8 kHz tone in the logic bench (which must pass, with every output settled within 3 ns of its edge), and reads the logic's power from OpenSTA with the typical Liberty, the extracted wires and that activity. At typical (extracted comparator cells; analog supply and input source from the CI run from 6bd5c98, the logic's share from the CI run from 96e3518, since that run's RTL and flow are today's and the share didn't finish in the later run):
 
 | Share | Power |
 |---|---|
@@ -100,7 +100,7 @@ make test     # the project's own tests
 
 `make signoff` runs the whole sign-off of both configurations, and `.ci/run` is what CI runs. `make logic` runs the logic bench and reset test in build/logic, and `make flow` takes forsac_ctrl through the stock flow in build/flow. `make layout` draws the comparator's cells into build/gds and checks LU.b and the wide-line spacing rules on them with the project's own script. The long runs that CI can't hold are make targets whose results are kept in doc/long_runs.md: `make octant-edges`, `make loop-2000`, `make gate-hold`, `make decision-schematic`, `make offset-gate` and `make crossings`. `make tables` makes the gm/ID and delay tables of sg13_lv_nmos and sg13_lv_pmos that the cells were sized from (into build/sizing).
 
-The sign-off of both configurations took 67 minutes of wall time on 8 cores (4011 s) in the CI run of 26 December from commit e11870b, with nothing else running, and the whole `.ci/run` 69.5 minutes, against the 45 minutes aimed at. The CI run from commit 96e3518 took 91.7 minutes in all, with scratch simulations on two more cores for part of it. In the rehearsal from commit ff005b8 the flow bench took 117 s (80 s on its own with 4 cores), the power bench runs the same flow once more for the logic's share, and the logic bench takes about 20 s. The offset-loop bench alone is about 36 minutes of the 8 cores; the profile is in doc/design_notes.md.
+The sign-off of both configurations took 67 minutes of wall time on 8 cores (4011 s) in the CI run of 26 December from commit e11870b, with nothing else running, and the whole `.ci/run` 69.5 minutes, against the 45 minutes aimed at. The CI run from commit 96e3518 took 91.7 minutes in all, with scratch simulations on two more cores for part of it. The CI run from commit 6bd5c98 took 149 minutes (sign-off 8694 s) on a machine that ran every deck 2.1 to 2.3 times as long, and its converter configuration failed on time-outs (Results above); grid_sequence added six decks of 9236 CPU-s there. In the rehearsal from commit ff005b8 the flow bench took 117 s (80 s on its own with 4 cores), the power bench runs the same flow once more for the logic's share, and the logic bench takes about 20 s. The offset-loop bench alone is about 36 minutes of the 8 cores; the profile is in doc/design_notes.md.
 
 ## Files
 

@@ -203,6 +203,8 @@ Each "offset after the last update" carries the loop's TRIM 1 dither, about plus
 
 **Sign-off time, third round.** An offset-loop deck (level 3, typical, extracted cells, alone on one core) takes 200 s for its 1.66 us: 18570 accepted and 7108 rejected time points, 97712 Newton iterations, and 90 % of the time in the device loads of its 383 PSP transistors (150 of them in the pump). It places 209 points in each 17.86 ns clock cycle, and only 25 of them are the 0.5 ns cap in the quiet phases, so the rest follow the edges of the evaluation and the reset. Larger trtol cut the iterations by 7 % (10) and 18 % (14) but moved the searched offset by -0.14 and -0.29 mV, so trtol stays at 7. abstol 1e-11 and vntol 1e-5 changed nothing. The trapezoidal method gives 22 % fewer iterations, but on the whole deck its BP - BN drifted differently and the searched offset came out -1.50 against -0.84 mV, so it stays the last retry only. The plain decks had no step cap, so sampler, hold_droop and pump stepped at their 0.1 ns print step. With the 0.5 ns cap they give the same figures (hold settling 0.362 against 0.364 mV at typical, the pump's four figures within 0.001 mV at fast_hot, droop 17.83 mV against 17.8) in 156, 27 and 132 s against 340 to 390, 216 to 236 and 226 to 319 s under the sign-off's load. The converter decks now run at reltol 2e-4, which gave the same codes and the stored VDAC within 0.01 mV at fast_hot levels 3 and 7 with 19 % fewer loads (42194 to 34333). Even so, the offset-loop bench alone is 104 decks of about 200 CPU-s, about 43 minutes of the 8 cores with nothing else running, because the residual offset row asks for 64 updates at every grid level, ten mismatch samples and three corners, and each update costs about 2.3 CPU-s of transistor evaluation. The 45-minute sign-off is therefore out of reach on this circuit with these rows. The figure of the whole run is in the README.
 
+**Time-outs on a slower machine.** The CI run of 27 December from commit 6bd5c98 ran on a machine that took 2.1 to 2.3 times as long for every deck: the decision bench's 111 decks, which hold no pump, 3523 CPU-s against 1679, offset_loop's 35766 CPU-s for 102 decks against 17229 for 104, and the comparator's configuration 3826 CPU-s against 1709. The sign-off took 8694 s. signoff starts eight commands at once, and each command's decks wait for the project's eight core slots, so a bench's time-out runs while its decks queue behind the others'. Two of offset_loop's ten mismatch samples (5 and 6) ran past their 60 minutes, and in the last wave, where grid, power, grid_sequence and steps start together, grid at slow_cold and fast_hot, the power bench's logic share and grid_sequence at every corner ran past their 30; one grid_sequence deck at typical had not been given a slot when its time ran out. grid_sequence, grid, steps and power now have 60 minutes each: grid_sequence's decks convert eleven times, five times a grid deck's length, and the others' decks queue behind them in the last wave. A signoff sim run of grid at slow_cold and at fast_hot beside grid_sequence's three corners (27 December, commit 02b3a11) ran out of the 30 minutes in the same way. The rest is the simulation_time row: on such a machine the whole sign-off needs about twice the time that it takes on the earlier one, and the slots serve whichever waiting deck polls first, so a late bench can wait behind decks that came after it.
+
 The sign-off rehearsal of 25 December from commit abf21df (`.ci/run` on a clean clone, nothing else running) took 62 minutes for both configurations, 10 of them the comparator's, against 90 on 24 December:
 
 | Bench | Configuration | Decks | Simulated us | CPU-s | CPU-s per simulated us |
@@ -257,18 +259,18 @@ The wrong decisions that remain come at inputs just over 1 mV, with the gates wi
 
 **One dither phase a level.** The grid bench converts each level from reset, so it scores one phase of the loop's dither per level, and on commit 3fe23fb it read 0.964, 1.000 and 1.500 LSB at typical, slow_cold and fast_hot. benches/grid_sequence.py converts the levels one after another as the converter meets them in use: two runs from reset, levels 0, 7, 1, 6 and 2, 5, 3, 4, three conversions of the first level and then two of each, the second scored, with the source moved 250 ns before SAMPLE rises, in the hold of the previous level's scored conversion. On the same circuit it read 1.583, 1.202 and 1.583 LSB (`signoff sim signoff/forsac.toml grid_sequence`, extracted comparator cells, 26 December), level 7 at +1.58 LSB at typical and level 0 at +1.58 at fast_hot, and five conversions of one level differed by one code from one conversion to the next (32 33 31 32 33 at level 0, fast_hot).
 
-Three things add up in those residuals. The TRIM 1 dither: a copy of the pump bench with each trim code in turn gave 0.35, 3.3, 4.6, 6.1, 7.3, 8.8, 10.2 and 11.7 mV of BP - BN for TRIM 0 to 7 at typical, so TRIM 1 is 1.9 mV of the trim island's fixed parasitics and one 1.4 mV unit, about 0.5 mV at the input, and the loop's three updates a frame leave alternate conversions half a step either side of its null. The conversion offset's change with the level, -0.5 to -0.9 mV at typical and -0.5 to -1.1 mV at fast_hot after the last update (offset_loop), which the fit turns into a residual of a few tenths of an LSB. And the sampler's hold leakage after the move (hold_droop): a scratch copy of the fast_hot run's first five conversions, with and without the move to level 7, put VH of the scored level 0 conversion 0.06, 0.21, 0.35 and 0.47 mV higher at m14, m17, m21 and m24 with the move, about a third of an LSB on that code.
+Three things add up in those residuals. The TRIM 1 dither: a copy of the pump bench with each trim code in turn gave 0.35, 3.3, 4.6, 6.1, 7.3, 8.8, 10.2 and 11.7 mV of BP - BN for TRIM 0 to 7 at typical, so TRIM 1 is 1.9 mV of the trim island's fixed parasitics and one 1.4 mV unit, about 0.5 mV at the input, and the loop's three updates a frame leave alternate conversions half a step either side of its null. The conversion offset's change with the level, -0.5 to -0.9 mV at typical and -0.5 to -1.1 mV at fast_hot after the last update (offset_loop, CI run of commit 96e3518), which the fit turns into a residual of a few tenths of an LSB. And the sampler's hold leakage after the move (hold_droop): a scratch copy of the fast_hot run's first five conversions, with and without the move to level 7, put VH of the scored level 0 conversion 0.06, 0.21, 0.35 and 0.47 mV higher about 14, 18, 21 and 23.5 master cycles into that conversion with the move, about a third of an LSB on that code.
 
 The lever of this change is the dither's size at the input, through the bodies' capacitance, which scales every packet alike. The trim island's parasitics can't be cut much at minimum devices and the smallest MIM, and a code map that made TRIM 1 a smaller packet would only rename the step. Each size below was run with grid_sequence at the three corners and the start-up bench (signoff sim, extracted comparator cells, 26 December); the step capacitors were scaled with the bodies so that the release still drops them by 0.14 VDD.
 
 | Bodies | grid_sequence, typical, slow_cold, fast_hot | loop_startup, typical, slow_cold, fast_hot | Kept |
 |---|---|---|---|
 | 2.91 pF (44 um), before | 1.583, 1.202, 1.583 LSB | 1.79, 1.13, 1.09 mV (CI run of commit 96e3518) | |
-| 3.46 pF (48 um) | fast_hot 1.500 LSB | 1.20, 1.06, 1.29 mV | no: loop_startup 18 % worse at fast_hot |
+| 3.46 pF (48 um) | 1.000, 0.964, 1.500 LSB | 1.20, 1.06, 1.29 mV | no: loop_startup 18 % worse at fast_hot |
 | 4.06 pF (52 um) | 0.667, 0.893, 1.500 LSB | 1.42, 1.06, 1.24 mV | no: loop_startup 14 % worse at fast_hot |
 | 4.71 pF (56 um) | 1.000, 0.893, 1.333 LSB | 1.46, 0.66, 1.01 mV | yes |
 
-The 4.06 pF bodies went through a whole sign-off of both configurations in a scratch copy: every row that held still held, step_decision_time came within its limit (5.68 ns), residual_offset over the mismatch samples fell from 1.59 to 2.07 to 1.24 to 1.89 mV and loop_stability to 0.62, 0.80 and 1.09 LSB, but the start-up bench's figure at fast_hot rose from 1.09 to 1.24 mV, with a ripple of 1.03 LSB in its last 16 updates. offset_loop's level 4 at fast_hot shows what such a window holds: BP - BN alternating 6.1 and 3.5 mV, then, after one update that repeats its direction, 6.1 and 8.7 mV, a slip of the dither pattern that comes at any step size once the unequal up and down steps have drifted by one. A change that worsens a listed miss by more than a tenth at any corner is not kept, so neither 3.46 nor 4.06 pF was. With 4.71 pF the dither is about 2 mV of BP - BN a step, 0.33 mV at the input. The same signoff sim runs on the 4.71 pF bodies gave grid 0.667, 1.25 and 1.50 LSB, steps 1, 1 and 0 LSB with every decision within 5.70 ns (step_decision_time met), offset_loop 1.44, 1.56 and 1.01 mV with a ripple of 0.55, 0.64 and 0.56 LSB (loop_stability met), and the comparator configuration's sign-off passed with 5.92 ns at slow_cold; the pump bench gives 0.036 to 0.039 mV at TRIM 0 and 1.06 to 1.14 mV at TRIM 7, up over down within 1.13. With 60 ns of CP_PRE the pump bench starts the bodies 0.25 V below VDD at slow_cold; in the converter CP_PRE lasts for the reset and about 100 ns after it. The mismatch samples, noise, sampler, hold droop and power were not run on this change before CI.
+The 4.06 pF bodies went through a whole sign-off of both configurations in a scratch copy: every row that held still held, step_decision_time came within its limit (5.68 ns), residual_offset over the mismatch samples fell from 1.59 to 2.07 to 1.24 to 1.89 mV and loop_stability to 0.62, 0.80 and 1.09 LSB, but the start-up bench's figure at fast_hot rose from 1.09 to 1.24 mV, with a ripple of 1.03 LSB in its last 16 updates. offset_loop's level 4 at fast_hot shows what such a window holds: BP - BN alternating 6.1 and 3.5 mV, then, after one update that repeats its direction, 6.1 and 8.7 mV, a slip of the dither pattern that comes at any step size once the unequal up and down steps have drifted by one. A change that worsens a listed miss by more than a tenth at any corner is not kept, so neither 3.46 nor 4.06 pF was. With 4.71 pF the dither is about 2 mV of BP - BN a step, 0.33 mV at the input. The same signoff sim runs on the 4.71 pF bodies gave grid 0.667, 1.25 and 1.50 LSB, steps 1, 1 and 0 LSB with every decision within 5.70 ns (step_decision_time met), offset_loop 1.44, 1.56 and 1.01 mV with a ripple of 0.55, 0.64 and 0.56 LSB (loop_stability met), and the comparator configuration's sign-off passed with 5.92 ns at slow_cold; the pump bench gives 0.036 to 0.039 mV at TRIM 0 and 1.06 to 1.14 mV at TRIM 7, up over down within 1.13. With 60 ns of CP_PRE the pump bench starts the bodies 0.25 V below VDD at slow_cold; in the converter CP_PRE lasts for the reset and about 100 ns after it. The mismatch samples, noise, sampler, hold droop and power were first run on it by the CI run of commit 6bd5c98: residual_offset 1.41 to 1.78 mV over the eight samples that finished (1.59 to 2.07 over ten before) with loop_stability up to 0.97 LSB among them, and comparator_noise, hold_settling, hold_droop and the analog supply's power as before.
 
 ## Limits still open after the second cut, with their attempts
 
@@ -276,16 +278,16 @@ Each limit below stays in signoff/pending with its best figure (sign-off rehears
 
 | Limit | Best figure | Attempts recorded | Lever left |
 |---|---|---|---|
-| residual_offset (0.6 mV) | 1.34 to 2.03 mV over the mismatch samples, 1.78 mV without (25 December rehearsal) | 1. kick compensation sized for the first cut (1.15 to 1.55 um); 2. 1.85 um for the wide plate switches; 3. 1.50 and 1.70 um for the 400 fF shifter capacitors; 4. pump steps halved by 6.3 pF bodies (0.55 to 0.88 mV at fast_hot, not kept); 5. 4.71 pF bodies (kept, Grid in sequence) | a conversion offset that does not follow the gates' level, and the production trim's step |
-| loop_startup (0.6 mV) | 1.09 to 1.82 mV | as residual_offset (0.75 to 1.36 mV with the 6.3 pF bodies) | as residual_offset |
-| loop_stability (1 LSB) | met: 0.55, 0.64 and 0.56 LSB with the 4.71 pF bodies (signoff sim, 26 December) | 1. forced updates without a stray packet; 2. TRIM 0 (0.05 LSB at fast_hot level 0, scratch); 3. 6.3 pF bodies (0.72 LSB at fast_hot, not kept because of decision_dither); 4. 3.46 and 4.06 pF bodies (not kept, Grid in sequence); 5. 4.71 pF bodies (kept) | |
+| residual_offset (0.6 mV) | 1.41 to 1.78 mV over eight of the ten mismatch samples, 1.44 mV without, 1.56 mV at slow_cold and 1.01 mV at fast_hot (CI run of commit 6bd5c98) | 1. kick compensation sized for the first cut (1.15 to 1.55 um); 2. 1.85 um for the wide plate switches; 3. 1.50 and 1.70 um for the 400 fF shifter capacitors; 4. pump steps halved by 6.3 pF bodies (0.55 to 0.88 mV at fast_hot, not kept); 5. 4.71 pF bodies (kept, Grid in sequence) | a conversion offset that does not follow the gates' level, and the production trim's step |
+| loop_startup (0.6 mV) | 1.46, 0.66 and 1.01 mV at typical, slow_cold and fast_hot (CI run of commit 6bd5c98) | as residual_offset (0.75 to 1.36 mV with the 6.3 pF bodies) | as residual_offset |
+| loop_stability (1 LSB) | met: 0.55, 0.64 and 0.56 LSB with the 4.71 pF bodies, up to 0.97 over the eight mismatch samples that finished (CI run of commit 6bd5c98) | 1. forced updates without a stray packet; 2. TRIM 0 (0.05 LSB at fast_hot level 0, scratch); 3. 6.3 pF bodies (0.72 LSB at fast_hot, not kept because of decision_dither); 4. 3.46 and 4.06 pF bodies (not kept, Grid in sequence); 5. 4.71 pF bodies (kept) | |
 | comparator_noise (0.3 mV) | 0.352 mV at fast_hot | 1. shifter capacitors of 400 fF; 2. NMOS gate capacitors on the ramps; 3. ideal and real tail changes; 4. a MIM behind an NMOS diode on each ramp (all met fast_hot but slowed slow_cold past 7 ns) | an integration that lengthens at the fast corner only, without a threshold near the detectors' |
 | hold_droop (0.12 mV, project row) | 17.8 mV at fast_hot | 1. sampling switch narrowed to 2 um; 2. T-switch with its VH-side gate kicked below VH; 3. T-switch with a late gate for the input side; sizing runs of the plate switches (4.5 mV at best, sampler alone 3.96) | the sampler's own leakage first, then boosted narrow plate switches |
 | decision_input (0.1 mV, project row) | 0.459 to 1.194 mV | 1. a third pass that reads VH; 2. TAIL clamped to VSS in reset; 3. a keeper on TAIL (drawn, missed decisions) | plates settled before the first evaluation at mid-supply, and a DAC model whose top plate floats |
 | loop_gate_level (5 mV, project row) | 9.29 mV over the samples (25 December); 2.84 mV at slow_cold with the 24 kOhm divider | 1. reset released in two steps; 2. XMYU gated by TIE; 3. a kick capacitor from TIED with XMRV opened last (drawn, not kept) | the preamp's tail in reset, and VR settled from its operating point in the bench |
 | simulation_time (45 minutes) | see README | 1. 0.5 ns step cap; 2. decision cases as separate decks; 3. reltol 2e-4 in offset_loop; 4. core slots shared by count; 5. comparator configuration first; 6. step cap on the plain decks; 7. reltol 2e-4 in the converter decks; 8. trtol 10 and 14, abstol, vntol and the trapezoidal method on the offset-loop deck (not kept) | none on this circuit: offset_loop alone is about 43 minutes of the 8 cores |
 | step_recovery (1.5 LSB, project row) | 1, 0 and 0 LSB at typical, slow_cold and fast_hot (steps bench on the extracted cells, 26 December) | 1. divider units of 2 um (kept), 3 and 4 um; 2. wider gate reset switches (not kept); 3. the first frame after reset starting at m23 (kept) | |
-| step_decision_time (7 ns, project row) | met: 2.71, 5.70 and 1.58 ns with the 4.71 pF bodies (signoff sim, 26 December); 8.93 ns at typical and fast_hot before, each from one decision just over 1 mV that came out wrong | 1. plates on the tracked input during the reset, to m25 and m26; 2. XMPR added; 3. the plan's revised release and plate timing, then the store from m23 fall (kept). See Store after a full-scale step | a conversion offset under 1 mV at every gate level, the residual_offset row's lever |
+| step_decision_time (7 ns, project row) | met: 2.71, 5.70 and 1.58 ns with the 4.71 pF bodies (CI run of commit 6bd5c98); 8.93 ns at typical and fast_hot before, each from one decision just over 1 mV that came out wrong | 1. plates on the tracked input during the reset, to m25 and m26; 2. XMPR added; 3. the plan's revised release and plate timing, then the store from m23 fall (kept). See Store after a full-scale step | a conversion offset under 1 mV at every gate level, the residual_offset row's lever |
 
 ## Logic
 

@@ -23,7 +23,7 @@ This is the second cut. Every block is on transistors. The comparator's leaf cel
 
 ## Results
 
-The figures come from the CI run of 27 December from commit 6bd5c98 (`.ci/run` on a clean clone with an empty HOME on 8 cores, the comparator's configuration first, then the converter's, TRIM held at 1 because the trim procedure is not built) unless a row names another run. In both configurations the comparator's four drawn cells (tdamp_pd, vr_divider, preamp, level_shifter) are simulated as extracted, and the other cells as schematics. That run did not end green. The comparator's configuration gave SIGNOFF PASS; the converter's gave SIGNOFF FAIL, because grid at slow_cold and fast_hot, grid_sequence at every corner, the power bench's logic share and two of the ten mismatch samples ran out of their time-outs while their decks waited for core slots. Its machine took 2.1 to 2.3 times as long for every deck as the one of the earlier runs, and the sign-off took 8694 s (signoff/pending, simulation_time). Every other row gave its figure, and every row met before was met again. The figures it left out come from `signoff sim` runs of 27 December on commit 02b3a11, which has the same circuit: grid_sequence at the three corners, and grid at slow_cold and fast_hot. Those benches now have 60 minutes each.
+The figures come from the CI run of 27 December from commit 6bd5c98 (`.ci/run` on a clean clone with an empty HOME on 8 cores, the comparator's configuration first, then the converter's, TRIM held at 1 because the trim procedure is not built) unless a row names another run. In both configurations the comparator's four drawn cells (tdamp_pd, vr_divider, preamp, level_shifter) are simulated as extracted, and the other cells as schematics. That run did not end green. The comparator's configuration gave SIGNOFF PASS; the converter's gave SIGNOFF FAIL, because grid at slow_cold and fast_hot, grid_sequence at every corner, the power bench's logic share and two of the ten mismatch samples ran out of their time-outs while their decks waited for core slots. Its machine took 2.1 to 2.3 times as long for every deck as the one of the earlier runs, and the sign-off took 8694 s (signoff/pending, simulation_time). Every other row gave its figure, and every row met before was met again. The figures it left out come from `signoff sim` runs of 27 December on commit 02b3a11, which has the same circuit, with the same four cells extracted and the rest as schematics: grid_sequence at the three corners, and grid at slow_cold and fast_hot. Those benches now have 60 minutes each.
 
 Comparator, decision bench (limit 7 ns, 1 mV differential, every grid level, octant edge and 191 LSB move):
 

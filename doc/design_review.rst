@@ -205,4 +205,4 @@ Grid in sequence
      - Levels converted in sequence met the TRIM 1 dither in either phase: grid in sequence 1.58 LSB at typical and fast_hot.
      - minor
      - Bodies of 4.71 pF, so each pump step is 0.6 times as large.
-     - grid_sequence
+     - make grid-sequence (long run)

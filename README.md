@@ -43,7 +43,6 @@ Converter (forsac configuration, CI run):
 |---|---|---|---|---|---|
 | function_typical, grid_linearity (fit error; slow_cold and fast_hot from signoff sim of 27 December) | 1.5 LSB | 0.667 | 1.250 | 1.500 | yes |
 | step_recovery (project row) | 1.5 LSB | 1 | 1 | 0 | yes |
-| grid_sequence (project row, levels in sequence; signoff sim of 27 December) | 1.5 LSB | 1.000 | 0.893 | 1.333 | yes |
 | step_decision_time (project row) | 7 ns | 2.71 | 5.70 | 1.58 | yes |
 | hold_settling | 0.6 mV | 0.307 | 0.394 | 0.588 | yes |
 | residual_offset (mismatch samples at typical, 8 of 10 finished) | 0.6 mV | 1.41 to 1.78 (1.44 without mismatch) | 1.56 | 1.01 | no |
@@ -54,7 +53,7 @@ Converter (forsac configuration, CI run):
 | pump TRIM 0 and TRIM 7 steps, up over down, droop (project rows) | 0.1 mV, 0.6 mV, 2, 0.1 step | 0.036 and 1.06 mV, 1.10, 0.041 | 0.039 and 1.09 mV, 1.13, 0.018 | 0.038 and 1.14 mV, 1.09, 0.031 | yes |
 | power, analog supply and input source only | | 103.4 | | | |
 
-The pump's bodies are 4.71 pF (2.91 pF until commit ecea8df), so each pump step is about 0.64 times what it was, 2 mV of BP - BN at TRIM 1, 0.33 mV at the input. grid_sequence converts the grid levels one after another (0, 7, 1, 6 and 2, 5, 3, 4, each twice after three conversions of the first, the source moved in the previous conversion's hold), so the scored codes meet the loop's dither in whichever phase the sequence leaves; with the 2.91 pF bodies it read 1.583, 1.202 and 1.583 LSB (signoff sim, 26 December). The comparator decides within 6 ns at every corner, and the grid and the step bench meet their rows at every corner, the grid at fast_hot exactly on its limit (1.50 LSB, as with the 2.91 pF bodies). In the second conversion after a full-scale step every trial of 1 mV or more decides within 5.70 ns; with the 2.91 pF bodies one trial just over 1 mV at typical and one at fast_hot came out the wrong way. The VR divider is now 24 kOhm (5 kOhm at VR): after a full-scale step the gate resets push about 0.7 pC through VR, and with 10 kOhm it was still 90 mV high at slow_cold when the next conversion began, which read 1023. It costs 30 uW, most of the rise in analog power from 68.9 uW. What remains is the conversion offset that the loop can't see (about -0.5 to -1.7 mV after its last update) with the TRIM 1 dither on top of it, which can still move a grid code by one from one conversion to the next, the comparator's noise at fast_hot and the hold droop at fast_hot. The model rows are not built. signoff/pending lists every open item with its reason and attempts, and CI prints it.
+The pump's bodies are 4.71 pF (2.91 pF until commit ecea8df), so each pump step is about 0.64 times what it was, 2 mV of BP - BN at TRIM 1, 0.33 mV at the input. The grid in sequence (`make grid-sequence`, a long run) converts the grid levels one after another (0, 7, 1, 6 and 2, 5, 3, 4, each twice after three conversions of the first, the source moved in the previous conversion's hold), so the scored codes meet the loop's dither in whichever phase the sequence leaves. Against the grid row's 1.5 LSB it read 1.000, 0.893 and 1.333 LSB at typical, slow_cold and fast_hot (signoff sim of 27 December, commit 02b3a11, the same circuit; extracted comparator cells), and 1.583, 1.202 and 1.583 LSB with the 2.91 pF bodies (26 December). Its six decks take about 19 minutes of the 8 cores, so it runs outside the sign-off (Long runs, "Grid in sequence"). The comparator decides within 6 ns at every corner, and the grid and the step bench meet their rows at every corner, the grid at fast_hot exactly on its limit (1.50 LSB, as with the 2.91 pF bodies). In the second conversion after a full-scale step every trial of 1 mV or more decides within 5.70 ns; with the 2.91 pF bodies one trial just over 1 mV at typical and one at fast_hot came out the wrong way. The VR divider is now 24 kOhm (5 kOhm at VR): after a full-scale step the gate resets push about 0.7 pC through VR, and with 10 kOhm it was still 90 mV high at slow_cold when the next conversion began, which read 1023. It costs 30 uW, most of the rise in analog power from 68.9 uW. What remains is the conversion offset that the loop can't see (about -0.5 to -1.7 mV after its last update) with the TRIM 1 dither on top of it, which can still move a grid code by one from one conversion to the next, the comparator's noise at fast_hot and the hold droop at fast_hot. The model rows are not built. signoff/pending lists every open item with its reason and attempts, and CI prints it.
 
 ### Logic and total power
 
@@ -98,7 +97,7 @@ make grid     # main job: the eight grid inputs converted at typical on transist
 make test     # the project's own tests
 ```
 
-`make signoff` runs the whole sign-off of both configurations, and `.ci/run` is what CI runs. `make logic` runs the logic bench and reset test in build/logic, and `make flow` takes forsac_ctrl through the stock flow in build/flow. `make layout` draws the comparator's cells into build/gds and checks LU.b and the wide-line spacing rules on them with the project's own script. The long runs that CI can't hold are make targets whose results are kept in doc/long_runs.md: `make octant-edges`, `make loop-2000`, `make gate-hold`, `make decision-schematic`, `make offset-gate` and `make crossings`. `make tables` makes the gm/ID and delay tables of sg13_lv_nmos and sg13_lv_pmos that the cells were sized from (into build/sizing).
+`make signoff` runs the whole sign-off of both configurations, and `.ci/run` is what CI runs. `make logic` runs the logic bench and reset test in build/logic, and `make flow` takes forsac_ctrl through the stock flow in build/flow. `make layout` draws the comparator's cells into build/gds and checks LU.b and the wide-line spacing rules on them with the project's own script. The long runs that CI can't hold are make targets whose results are kept in doc/long_runs.md: `make octant-edges`, `make loop-2000`, `make gate-hold`, `make decision-schematic`, `make offset-gate`, `make crossings` and `make grid-sequence`. `make tables` makes the gm/ID and delay tables of sg13_lv_nmos and sg13_lv_pmos that the cells were sized from (into build/sizing).
 
 The sign-off of both configurations took 67 minutes of wall time on 8 cores (4011 s) in the CI run of 26 December from commit e11870b, with nothing else running, and the whole `.ci/run` 69.5 minutes, against the 45 minutes aimed at. The CI run from commit 96e3518 took 91.7 minutes in all, with scratch simulations on two more cores for part of it. The CI run from commit 6bd5c98 took 149 minutes (sign-off 8694 s) on a machine that ran every deck 2.1 to 2.3 times as long, and its converter configuration failed on time-outs (Results above); grid_sequence added six decks of 9236 CPU-s there. In the rehearsal from commit ff005b8 the flow bench took 117 s (80 s on its own with 4 cores), the power bench runs the same flow once more for the logic's share, and the logic bench takes about 20 s. The offset-loop bench alone is about 36 minutes of the 8 cores; the profile is in doc/design_notes.md.
 

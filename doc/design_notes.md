@@ -205,6 +205,13 @@ Each "offset after the last update" carries the loop's TRIM 1 dither, about plus
 
 **Time-outs on a slower machine.** The CI run of 27 December from commit 6bd5c98 ran on a machine that took 2.1 to 2.3 times as long for every deck: the decision bench's 111 decks, which hold no pump, 3523 CPU-s against 1679, offset_loop's 35766 CPU-s for 102 decks against 17229 for 104, and the comparator's configuration 3826 CPU-s against 1709. The sign-off took 8694 s. signoff starts eight commands at once, and each command's decks wait for the project's eight core slots, so a bench's time-out runs while its decks queue behind the others'. Two of offset_loop's ten mismatch samples (5 and 6) ran past their 60 minutes, and in the last wave, where grid, power, grid_sequence and steps start together, grid at slow_cold and fast_hot, the power bench's logic share and grid_sequence at every corner ran past their 30; one grid_sequence deck at typical had not been given a slot when its time ran out. grid_sequence, grid, steps and power now have 60 minutes each: grid_sequence's decks convert eleven times, five times a grid deck's length, and the others' decks queue behind them in the last wave. A signoff sim run of grid at slow_cold and at fast_hot beside grid_sequence's three corners (27 December, commit 02b3a11) ran out of the 30 minutes in the same way. The rest is the simulation_time row: on such a machine the whole sign-off needs about twice the time that it takes on the earlier one, and the slots serve whichever waiting deck polls first, so a late bench can wait behind decks that came after it.
 
+**CI past its two hours (sign-off time, fourth round).** The CI run of commit 12709ee did not finish inside its two hours. On this machine the sign-off holds about 62000 CPU-s of decks without the grid in sequence and 71000 with it, and the eight slots were busy about 96 % of the run of 6bd5c98, so the time follows the CPU-s. Four ways to faster decks were tried on the first 400 ns of an offset-loop deck (level 3, typical, extracted cells, 27 December), none kept:
+- chgtol 1e-13 ran the deck 42 % faster, but the whole bench at typical then read offsets of -3.3 to +4.5 mV and body sensitivities of -6.0 to +5.8 mV/mV against -0.97 to -1.44 mV and 0.25 to 0.28 mV/mV, residual 25.8 mV: the charge tolerance sets the time step here, and the figures follow it. 3e-14 and 5e-14 were about 20 and 35 % faster than the default and were not taken, so close to that edge.
+- psp103 compiled from the kit's Verilog-A with this machine's OpenVAF, for a generic x86-64 target, gave the same waves to the last digit. Side by side with the kit's own binary, three runs each at once, it took 78 to 82 s against 67 to 81 s: no gain. An x86-64-v3 build, which moved the waves by about 1e-8 V, took 77 to 83 s. The first timings, taken one after another, had shown 15 to 22 %, which was the machine's own speed moving by about 30 % within an hour.
+- A smooth clock source (a tanh of a sine, with no breakpoints) in place of the PULSE took 105 s against 99 s.
+- KLU took 98 s against 99 to 100 s.
+What was changed: the grid in sequence, 9200 CPU-s of a new bench, is a long run (`make grid-sequence`) and not a bench of the sign-off, every long command bench has 100 minutes and the decision bench 60, and the step rows come first among the project's rows, so that the steps bench no longer starts last. What is left is the simulation_time row.
+
 The sign-off rehearsal of 25 December from commit abf21df (`.ci/run` on a clean clone, nothing else running) took 62 minutes for both configurations, 10 of them the comparator's, against 90 on 24 December:
 
 | Bench | Configuration | Decks | Simulated us | CPU-s | CPU-s per simulated us |

@@ -210,7 +210,7 @@ Each "offset after the last update" carries the loop's TRIM 1 dither, about plus
 - psp103 compiled from the kit's Verilog-A with this machine's OpenVAF, for a generic x86-64 target, gave the same waves to the last digit. Side by side with the kit's own binary, three runs each at once, it took 78 to 82 s against 67 to 81 s: no gain. An x86-64-v3 build, which moved the waves by about 1e-8 V, took 77 to 83 s. The first timings, taken one after another, had shown 15 to 22 %, which was the machine's own speed moving by about 30 % within an hour.
 - A smooth clock source (a tanh of a sine, with no breakpoints) in place of the PULSE took 105 s against 99 s.
 - KLU took 98 s against 99 to 100 s.
-What was changed: the grid in sequence, 9200 CPU-s of a new bench, is a long run (`make grid-sequence`) and not a bench of the sign-off, every long command bench has 100 minutes and the decision bench 60, and the step rows come first among the project's rows, so that the steps bench no longer starts last. What is left is the simulation_time row.
+What was changed: the grid in sequence, 9200 CPU-s of a new bench, is a long run (`make grid-sequence`) and not a bench of the sign-off, every long command bench has 100 minutes and the decision bench 60, and the step rows come first among the project's rows, so that the steps bench no longer starts last. The CI run of 27 December from commit 3b3ea76 on a clean clone then took 129.4 minutes on the same machine (sign-off 7513 s): both configurations ended as they should and every row gave its figure, each figure that both runs gave being the same to the last digit, but the run is still over the two hours. Its command benches' decks took 52800 CPU-s, offset_loop 33037 of them (104 decks, about 3.4 CPU-s a clock cycle), grid 6856, decision 3139 and 3254, steps 3130, power 2366 and startup 1023, so the locked rows' benches alone fill about 110 minutes of the 8 cores. What is left is the simulation_time row.
 
 The sign-off rehearsal of 25 December from commit abf21df (`.ci/run` on a clean clone, nothing else running) took 62 minutes for both configurations, 10 of them the comparator's, against 90 on 24 December:
 
@@ -285,16 +285,16 @@ Each limit below stays in signoff/pending with its best figure (sign-off rehears
 
 | Limit | Best figure | Attempts recorded | Lever left |
 |---|---|---|---|
-| residual_offset (0.6 mV) | 1.41 to 1.78 mV over eight of the ten mismatch samples, 1.44 mV without, 1.56 mV at slow_cold and 1.01 mV at fast_hot (CI run of commit 6bd5c98) | 1. kick compensation sized for the first cut (1.15 to 1.55 um); 2. 1.85 um for the wide plate switches; 3. 1.50 and 1.70 um for the 400 fF shifter capacitors; 4. pump steps halved by 6.3 pF bodies (0.55 to 0.88 mV at fast_hot, not kept); 5. 4.71 pF bodies (kept, Grid in sequence) | a conversion offset that does not follow the gates' level, and the production trim's step |
-| loop_startup (0.6 mV) | 1.46, 0.66 and 1.01 mV at typical, slow_cold and fast_hot (CI run of commit 6bd5c98) | as residual_offset (0.75 to 1.36 mV with the 6.3 pF bodies) | as residual_offset |
-| loop_stability (1 LSB) | met: 0.55, 0.64 and 0.56 LSB with the 4.71 pF bodies, up to 0.97 over the eight mismatch samples that finished (CI run of commit 6bd5c98) | 1. forced updates without a stray packet; 2. TRIM 0 (0.05 LSB at fast_hot level 0, scratch); 3. 6.3 pF bodies (0.72 LSB at fast_hot, not kept because of decision_dither); 4. 3.46 and 4.06 pF bodies (not kept, Grid in sequence); 5. 4.71 pF bodies (kept) | |
+| residual_offset (0.6 mV) | 1.41 to 1.78 mV over the ten mismatch samples, 1.44 mV without, 1.56 mV at slow_cold and 1.01 mV at fast_hot (CI run of commit 3b3ea76) | 1. kick compensation sized for the first cut (1.15 to 1.55 um); 2. 1.85 um for the wide plate switches; 3. 1.50 and 1.70 um for the 400 fF shifter capacitors; 4. pump steps halved by 6.3 pF bodies (0.55 to 0.88 mV at fast_hot, not kept); 5. 4.71 pF bodies (kept, Grid in sequence) | a conversion offset that does not follow the gates' level, and the production trim's step |
+| loop_startup (0.6 mV) | 1.46, 0.66 and 1.01 mV at typical, slow_cold and fast_hot (CI run of commit 3b3ea76) | as residual_offset (0.75 to 1.36 mV with the 6.3 pF bodies) | as residual_offset |
+| loop_stability (1 LSB) | met: 0.55, 0.64 and 0.56 LSB with the 4.71 pF bodies, up to 0.97 over the ten mismatch samples (CI run of commit 3b3ea76) | 1. forced updates without a stray packet; 2. TRIM 0 (0.05 LSB at fast_hot level 0, scratch); 3. 6.3 pF bodies (0.72 LSB at fast_hot, not kept because of decision_dither); 4. 3.46 and 4.06 pF bodies (not kept, Grid in sequence); 5. 4.71 pF bodies (kept) | |
 | comparator_noise (0.3 mV) | 0.352 mV at fast_hot | 1. shifter capacitors of 400 fF; 2. NMOS gate capacitors on the ramps; 3. ideal and real tail changes; 4. a MIM behind an NMOS diode on each ramp (all met fast_hot but slowed slow_cold past 7 ns) | an integration that lengthens at the fast corner only, without a threshold near the detectors' |
 | hold_droop (0.12 mV, project row) | 17.8 mV at fast_hot | 1. sampling switch narrowed to 2 um; 2. T-switch with its VH-side gate kicked below VH; 3. T-switch with a late gate for the input side; sizing runs of the plate switches (4.5 mV at best, sampler alone 3.96) | the sampler's own leakage first, then boosted narrow plate switches |
 | decision_input (0.1 mV, project row) | 0.459 to 1.194 mV | 1. a third pass that reads VH; 2. TAIL clamped to VSS in reset; 3. a keeper on TAIL (drawn, missed decisions) | plates settled before the first evaluation at mid-supply, and a DAC model whose top plate floats |
 | loop_gate_level (5 mV, project row) | 9.29 mV over the samples (25 December); 2.84 mV at slow_cold with the 24 kOhm divider | 1. reset released in two steps; 2. XMYU gated by TIE; 3. a kick capacitor from TIED with XMRV opened last (drawn, not kept) | the preamp's tail in reset, and VR settled from its operating point in the bench |
 | simulation_time (45 minutes) | see README | 1. 0.5 ns step cap; 2. decision cases as separate decks; 3. reltol 2e-4 in offset_loop; 4. core slots shared by count; 5. comparator configuration first; 6. step cap on the plain decks; 7. reltol 2e-4 in the converter decks; 8. trtol 10 and 14, abstol, vntol and the trapezoidal method on the offset-loop deck (not kept) | none on this circuit: offset_loop alone is about 43 minutes of the 8 cores |
 | step_recovery (1.5 LSB, project row) | 1, 0 and 0 LSB at typical, slow_cold and fast_hot (steps bench on the extracted cells, 26 December) | 1. divider units of 2 um (kept), 3 and 4 um; 2. wider gate reset switches (not kept); 3. the first frame after reset starting at m23 (kept) | |
-| step_decision_time (7 ns, project row) | met: 2.71, 5.70 and 1.58 ns with the 4.71 pF bodies (CI run of commit 6bd5c98); 8.93 ns at typical and fast_hot before, each from one decision just over 1 mV that came out wrong | 1. plates on the tracked input during the reset, to m25 and m26; 2. XMPR added; 3. the plan's revised release and plate timing, then the store from m23 fall (kept). See Store after a full-scale step | a conversion offset under 1 mV at every gate level, the residual_offset row's lever |
+| step_decision_time (7 ns, project row) | met: 2.71, 5.70 and 1.58 ns with the 4.71 pF bodies (CI run of commit 3b3ea76); 8.93 ns at typical and fast_hot before, each from one decision just over 1 mV that came out wrong | 1. plates on the tracked input during the reset, to m25 and m26; 2. XMPR added; 3. the plan's revised release and plate timing, then the store from m23 fall (kept). See Store after a full-scale step | a conversion offset under 1 mV at every gate level, the residual_offset row's lever |
 
 ## Logic
 

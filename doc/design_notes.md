@@ -203,7 +203,7 @@ Each "offset after the last update" carries the loop's TRIM 1 dither, about plus
 
 **Sign-off time, third round.** An offset-loop deck (level 3, typical, extracted cells, alone on one core) takes 200 s for its 1.66 us: 18570 accepted and 7108 rejected time points, 97712 Newton iterations, and 90 % of the time in the device loads of its 383 PSP transistors (150 of them in the pump). It places 209 points in each 17.86 ns clock cycle, and only 25 of them are the 0.5 ns cap in the quiet phases, so the rest follow the edges of the evaluation and the reset. Larger trtol cut the iterations by 7 % (10) and 18 % (14) but moved the searched offset by -0.14 and -0.29 mV, so trtol stays at 7. abstol 1e-11 and vntol 1e-5 changed nothing. The trapezoidal method gives 22 % fewer iterations, but on the whole deck its BP - BN drifted differently and the searched offset came out -1.50 against -0.84 mV, so it stays the last retry only. The plain decks had no step cap, so sampler, hold_droop and pump stepped at their 0.1 ns print step. With the 0.5 ns cap they give the same figures (hold settling 0.362 against 0.364 mV at typical, the pump's four figures within 0.001 mV at fast_hot, droop 17.83 mV against 17.8) in 156, 27 and 132 s against 340 to 390, 216 to 236 and 226 to 319 s under the sign-off's load. The converter decks now run at reltol 2e-4, which gave the same codes and the stored VDAC within 0.01 mV at fast_hot levels 3 and 7 with 19 % fewer loads (42194 to 34333). Even so, the offset-loop bench alone is 104 decks of about 200 CPU-s, about 43 minutes of the 8 cores with nothing else running, because the residual offset row asks for 64 updates at every grid level, ten mismatch samples and three corners, and each update costs about 2.3 CPU-s of transistor evaluation. The 45-minute sign-off is therefore out of reach on this circuit with these rows. The figure of the whole run is in the README.
 
-**Time-outs on a slower machine.** The CI run of 27 December from commit 6bd5c98 ran on a machine that took 2.1 to 2.3 times as long for every deck: the decision bench's 111 decks, which hold no pump, 3523 CPU-s against 1679, offset_loop's 35766 CPU-s for 102 decks against 17229 for 104, and the comparator's configuration 3826 CPU-s against 1709. The sign-off took 8694 s. signoff starts eight commands at once, and each command's decks wait for the project's eight core slots, so a bench's time-out runs while its decks queue behind the others'. Two of offset_loop's ten mismatch samples (5 and 6) ran past their 60 minutes, and in the last wave, where grid, power, grid_sequence and steps start together, grid at slow_cold and fast_hot, the power bench's logic share and grid_sequence at every corner ran past their 30; one grid_sequence deck at typical had not been given a slot when its time ran out. grid_sequence, grid, steps and power now have 60 minutes each: grid_sequence's decks convert eleven times, five times a grid deck's length, and the others' decks queue behind them in the last wave. A signoff sim run of grid at slow_cold and at fast_hot beside grid_sequence's three corners (27 December, commit 02b3a11) ran out of the 30 minutes in the same way. The rest is the simulation_time row: on such a machine the whole sign-off needs about twice the time that it takes on the earlier one, and the slots serve whichever waiting deck polls first, so a late bench can wait behind decks that came after it.
+**Time-outs on a slower machine.** The CI run of 27 December from commit 6bd5c98 ran on a machine that took 2.1 to 2.3 times as long for every deck: the decision bench's 111 decks, which hold no pump, 3523 CPU-s against 1679, offset_loop's 35766 CPU-s for 102 decks against 17229 for 104, and the comparator's configuration 3826 CPU-s against 1709. The sign-off took 8694 s. signoff starts eight commands at once, and each command's decks wait for the project's eight core slots, so a bench's time-out runs while its decks queue behind the others'. Two of offset_loop's ten mismatch samples (5 and 6) ran past their 60 minutes, and in the last wave, where grid, power, grid_sequence and steps start together, grid at slow_cold and fast_hot, the power bench's logic share and grid_sequence at every corner ran past their 30; one grid_sequence deck at typical had not been given a slot when its time ran out. grid_sequence, grid, steps and power were then given 60 minutes each (the next note has what stands now): grid_sequence's decks convert eleven times, five times a grid deck's length, and the others' decks queue behind them in the last wave. A signoff sim run of grid at slow_cold and at fast_hot beside grid_sequence's three corners (27 December, commit 02b3a11) ran out of the 30 minutes in the same way. The rest is the simulation_time row: on such a machine the whole sign-off needs about twice the time that it takes on the earlier one, and the slots serve whichever waiting deck polls first, so a late bench can wait behind decks that came after it.
 
 **CI past its two hours (sign-off time, fourth round).** The CI run of commit 12709ee did not finish inside its two hours. On this machine the sign-off holds about 62000 CPU-s of decks without the grid in sequence and 71000 with it, and the eight slots were busy about 96 % of the run of 6bd5c98, so the time follows the CPU-s. Four ways to faster decks were tried on the first 400 ns of an offset-loop deck (level 3, typical, extracted cells, 27 December), none kept:
 - chgtol 1e-13 ran the deck 42 % faster, but the whole bench at typical then read offsets of -3.3 to +4.5 mV and body sensitivities of -6.0 to +5.8 mV/mV against -0.97 to -1.44 mV and 0.25 to 0.28 mV/mV, residual 25.8 mV: the charge tolerance sets the time step here, and the figures follow it. 3e-14 and 5e-14 were about 20 and 35 % faster than the default and were not taken, so close to that edge.

@@ -43,9 +43,13 @@ test: all
 grid: all
 	$(SIGNOFF) sim $(CONFIG) grid --corner typical
 
+# both configurations at once, the comparator's ngspice runs at low priority for the core slots
 signoff: all
-	$(SIGNOFF) run $(CONFIG)
-	$(SIGNOFF) run signoff/comparator.toml
+	FORSAC_SLOT_PRIORITY=low $(SIGNOFF) run signoff/comparator.toml > build/comparator-signoff.log 2>&1 & \
+	comparator=$$!; status=0; \
+	$(SIGNOFF) run $(CONFIG) || status=$$?; \
+	wait $$comparator || status=$$?; \
+	cat build/comparator-signoff.log; exit $$status
 
 # the logic bench and reset test on the RTL and the synthesised netlist, in build/logic
 logic:

@@ -186,28 +186,61 @@ def retry_deck(text, attempt):
 
 
 SLOT_FOLDER = ROOT / "build" / "ngspice-slots"
+# Priority of this process's runs for the core slots: "normal", or "low" for runs that may only take a
+# slot that no normal run is waiting for.
+PRIORITY_VARIABLE = "FORSAC_SLOT_PRIORITY"
 
 
-def core_slot(count=None, folder=None):
+def slot_priority():
+    """The priority that the environment gives this process's runs; anything else than the two names fails."""
+    value = os.environ.get(PRIORITY_VARIABLE, "normal")
+    if value not in ("normal", "low"):
+        raise ValueError(f"{PRIORITY_VARIABLE} must be normal or low, not {value!r}")
+    return value
+
+
+def core_slot(count=None, folder=None, priority=None):
     """Hold one of COUNT slots, one a core, for as long as an ngspice run lasts; close the file to free it.
 
     signoff runs the corners and mismatch samples of a bench side by side, and each command bench runs
     its decks side by side, so without a common limit 64 runs shared 8 cores and each ran about 30 %
     slower for the shared caches. Every run of every bench started from this project takes a slot, an
     exclusive lock on one file of a common folder, and waits while all are taken.
+
+    A normal run holds a shared lock on the folder's waiting file while it waits. A low-priority run
+    takes a free slot only when it can lock that file alone, that is while no normal run waits, so
+    the low runs (.ci/run gives them to the comparator's configuration beside the converter's) fill
+    the slots that the normal runs leave idle. A normal run that starts to wait while low runs hold
+    slots waits for the first of them to end.
     """
     count = count or os.cpu_count() or 1
+    priority = priority or slot_priority()
+    if priority not in ("normal", "low"):
+        raise ValueError(f"slot priority must be normal or low, not {priority!r}")
     folder = Path(folder or SLOT_FOLDER)
     folder.mkdir(parents=True, exist_ok=True)
-    while True:
-        for number in range(count):
-            handle = open(folder / f"slot{number}", "a")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                return handle
-            except BlockingIOError:
-                handle.close()
-        time.sleep(0.2)
+    waiting = open(folder / "waiting", "a")
+    try:
+        if priority == "normal":
+            fcntl.flock(waiting, fcntl.LOCK_SH)
+        while True:
+            if priority == "low":
+                try:
+                    fcntl.flock(waiting, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    time.sleep(0.2)
+                    continue
+                fcntl.flock(waiting, fcntl.LOCK_UN)
+            for number in range(count):
+                handle = open(folder / f"slot{number}", "a")
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    return handle
+                except BlockingIOError:
+                    handle.close()
+            time.sleep(0.2)
+    finally:
+        waiting.close()
 
 
 def run_deck(folder):

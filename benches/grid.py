@@ -1,5 +1,12 @@
 #!/usr/bin/env python3
-"""Grid bench: eight DC inputs from reset, two conversions each, the second scored."""
+"""Grid bench: eight DC inputs from reset, two conversions each, the second scored.
+
+The lowest and highest levels are converted by the step bench's two runs, which start from reset at
+those levels and step to the other one only after the second conversion's code is out (m26 of
+conversion 1). Up to the step each is the same deck as the level's own run, so the bench scores their
+second codes for the grid and their later conversions for the step rows (figures named step_*),
+and runs six decks of two conversions and two of four instead of eight and two.
+"""
 import sys
 from pathlib import Path
 
@@ -10,15 +17,18 @@ import measure  # noqa: E402
 GATES = ["v(xadc.xcmp.gp)", "v(xadc.xcmp.gn)"]
 TAIL = "v(xadc.xcmp.xpre.tail)"
 VDAC = "v(xadc.vdac)"
+# the measures of the scored conversion, in the level runs and in the step runs
+MEASURES = "measures.txt"
+STEP_MEASURES = "grid_measures.txt"
 
 
-def level_run(index, vin, vdd):
+def scored_measures(file_name):
+    """Gates and pair over the scored conversion's decisions (m3 to m24), and the stored estimate."""
     first = converter.frame_start_ns(1)
     period = converter.MASTER_PERIOD_NS
-    # gates and pair over the scored conversion's decisions, m3 to m24
     window = f"from={first + 3 * period:.3f}n to={first + 24 * period:.3f}n"
     stored = first - 0.3
-    measures = [
+    return [
         f"meas tran gp_min min {GATES[0]} {window}",
         f"meas tran gn_min min {GATES[1]} {window}",
         f"let vgs_p = {TAIL} - {GATES[0]}",
@@ -26,14 +36,17 @@ def level_run(index, vin, vdd):
         f"meas tran vgs_p_max max vgs_p {window}",
         f"meas tran vgs_n_max max vgs_n {window}",
         f"meas tran vdac_stored find {VDAC} at={stored:.3f}n",
-        "echo \"gate_min $&gp_min\" > measures.txt",
-        "echo \"gate_min_minus $&gn_min\" >> measures.txt",
-        "echo \"vgs_plus $&vgs_p_max\" >> measures.txt",
-        "echo \"vgs_minus $&vgs_n_max\" >> measures.txt",
-        "echo \"vdac_stored $&vdac_stored\" >> measures.txt",
+        f"echo \"gate_min $&gp_min\" > {file_name}",
+        f"echo \"gate_min_minus $&gn_min\" >> {file_name}",
+        f"echo \"vgs_plus $&vgs_p_max\" >> {file_name}",
+        f"echo \"vgs_minus $&vgs_n_max\" >> {file_name}",
+        f"echo \"vdac_stored $&vdac_stored\" >> {file_name}",
     ]
+
+
+def level_run(index, vin, vdd):
     return converter.Run(name=f"level{index}", vin_points=[(0, vin)], frames=2, vdd=vdd, trim=TRIM,
-                         probes=GATES + [TAIL, VDAC], extra_meas=measures)
+                         probes=GATES + [TAIL, VDAC], extra_meas=scored_measures(MEASURES))
 
 
 # fixed step until the production trim chooses one
@@ -41,18 +54,27 @@ TRIM = 1
 
 
 def main():
+    import steps
     inputs = converter.signoff_inputs()
     vdd = inputs["vdd"]
     levels = measure.grid_levels(vdd)
-    folders = converter.simulate_all([level_run(k, v, vdd) for k, v in enumerate(levels)], inputs)
+    inner = [level_run(k, v, vdd) for k, v in enumerate(levels) if 0 < k < len(levels) - 1]
+    stepped = steps.step_runs(vdd, scored_measures(STEP_MEASURES))
+    for run in stepped:
+        run.probes = list(dict.fromkeys(run.probes + [VDAC]))
+    folders = converter.simulate_all(inner + stepped, inputs)
+    # level 0 is the up run's start, the top level the down run's
+    by_level = ([(folders[-2], STEP_MEASURES)] + [(folder, MEASURES) for folder in folders[:-2]]
+                + [(folders[-1], STEP_MEASURES)])
     print(f"grid at {inputs['corner']}: TRIM {TRIM} held fixed, no trim procedure yet")
 
     scored, gate_min, vgs_max, estimate_error = [], [], [], []
-    for index, (vin, folder) in enumerate(zip(levels, folders)):
-        codes = [code for _, code in converter.read_codes(folder / "dout.txt")]
+    for index, (vin, (folder, measures)) in enumerate(zip(levels, by_level)):
+        listing = converter.read_codes(folder / "dout.txt")
+        codes = steps.frame_codes(listing)[:2] if measures == STEP_MEASURES else [code for _, code in listing]
         if len(codes) != 2:
             raise SystemExit(f"level {index}: {len(codes)} conversions instead of 2")
-        values = converter.read_measures(folder / "measures.txt")
+        values = converter.read_measures(folder / measures)
         ideal = measure.estimate_code(codes[0]) / 1024 * vdd
         scored.append(codes[1])
         gate_min.append(min(values["gate_min"], values["gate_min_minus"]))
@@ -65,6 +87,7 @@ def main():
     print(f"gate_min_v = {min(gate_min):.4f}")
     print(f"pair_vgs_max_v = {max(vgs_max):.4f}")
     print(f"vdac_estimate_error_mv = {measure.worst(estimate_error):.2f}")
+    steps.report(stepped, folders[-2:], vdd, inputs["corner"], prefix="step_")
 
 
 if __name__ == "__main__":

@@ -147,19 +147,25 @@ def analysis_seconds(log):
     return float(found.group(1))
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--local", choices=sorted(converter.CORNERS),
-                        help="run outside signoff at this corner, into build/long/steps_CORNER")
-    args = parser.parse_args()
-    inputs = converter.bench_inputs(args.local, converter.ROOT / "build" / "long" / f"steps_{args.local}")
-    vdd = inputs["vdd"]
+def step_runs(vdd, extra_meas=()):
+    """The two runs: up from the lowest grid level to the highest, and down; EXTRA_MEAS go into both."""
     levels = measure.grid_levels(vdd)
     low, high = levels[0], levels[-1]
     runs = [step_run("up", low, high, vdd), step_run("down", high, low, vdd)]
-    folders = converter.simulate_all(runs, inputs)
+    for run in runs:
+        run.extra_meas += list(extra_meas)
+    return runs
 
-    print(f"steps at {inputs['corner']}, schematic: TRIM {grid.TRIM} held fixed, {low:.4f} V and {high:.4f} V, "
+
+def figure_name(name, prefix):
+    return name if name.startswith(prefix) else prefix + name
+
+
+def report(runs, folders, vdd, corner, prefix=""):
+    """Print the step runs' codes, stresses and decisions, and their figures with PREFIX on each name."""
+    levels = measure.grid_levels(vdd)
+    low, high = levels[0], levels[-1]
+    print(f"steps at {corner}: TRIM {grid.TRIM} held fixed, {low:.4f} V and {high:.4f} V, "
           f"step of {EDGE_NS} ns at {step_ns():.2f} ns (m{STEP_CYCLE} of conversion {STEP_FRAME - 1})")
     codes, gate_min, vgs_max, decided = {}, [], [], []
     labels = ["start-up"] + [f"conversion {k}" for k in range(FRAMES)]
@@ -181,13 +187,25 @@ def main():
         decided.append(measure.decision_time_ns(rows, PERIOD / 2))
 
     up, down = codes["up"], codes["down"]
-    print(f"step_code_error_lsb = {step_code_error(up, down)}")
-    print(f"first_code_error_lsb = {step_error(up, down, STEP_FRAME)}")
-    print(f"up_first_code = {up[STEP_FRAME]}")
-    print(f"down_first_code = {down[STEP_FRAME]}")
-    print(f"t_decide_ns = {max(decided):.3f}")
-    print(f"gate_min_v = {min(gate_min):.4f}")
-    print(f"pair_vgs_max_v = {max(vgs_max):.4f}")
+    figures = [("step_code_error_lsb", step_code_error(up, down)),
+               ("first_code_error_lsb", step_error(up, down, STEP_FRAME)),
+               ("up_first_code", up[STEP_FRAME]), ("down_first_code", down[STEP_FRAME]),
+               ("t_decide_ns", f"{max(decided):.3f}"), ("gate_min_v", f"{min(gate_min):.4f}"),
+               ("pair_vgs_max_v", f"{max(vgs_max):.4f}")]
+    for name, value in figures:
+        print(f"{figure_name(name, prefix)} = {value}")
+    return codes
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--local", choices=sorted(converter.CORNERS),
+                        help="run outside signoff at this corner, into build/long/steps_CORNER")
+    args = parser.parse_args()
+    inputs = converter.bench_inputs(args.local, converter.ROOT / "build" / "long" / f"steps_{args.local}")
+    runs = step_runs(inputs["vdd"])
+    folders = converter.simulate_all(runs, inputs)
+    report(runs, folders, inputs["vdd"], inputs["corner"])
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 """Reading codes from the whole-converter runs."""
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -193,3 +194,48 @@ def test_a_run_waits_while_every_slot_is_taken(tmp_path):
     held.close()
     thread.join()
     assert order == ["first run ends", "second run"]
+
+
+def test_a_low_run_waits_for_a_waiting_normal_run(tmp_path):
+    import threading
+    held = converter.core_slot(1, tmp_path, "normal")
+    order = []
+
+    def take(priority, name, delay):
+        time.sleep(delay)
+        slot = converter.core_slot(1, tmp_path, priority)
+        order.append(name)
+        time.sleep(0.3)
+        slot.close()
+
+    low = threading.Thread(target=take, args=("low", "low run", 0.0))
+    normal = threading.Thread(target=take, args=("normal", "normal run", 0.3))
+    low.start()
+    normal.start()
+    time.sleep(0.8)
+    held.close()
+    low.join()
+    normal.join()
+    assert order == ["normal run", "low run"]
+
+
+def test_a_low_run_takes_a_free_slot_when_no_normal_run_waits(tmp_path):
+    import threading
+    held = converter.core_slot(2, tmp_path, "normal")
+    done = []
+    thread = threading.Thread(target=lambda: done.append(converter.core_slot(2, tmp_path, "low")))
+    thread.start()
+    thread.join(2.0)
+    assert len(done) == 1 and done[0].name != held.name
+    done[0].close()
+    held.close()
+
+
+def test_a_garbled_slot_priority_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv(converter.PRIORITY_VARIABLE, "lowest")
+    with pytest.raises(ValueError):
+        converter.core_slot(1, tmp_path)
+    monkeypatch.setenv(converter.PRIORITY_VARIABLE, "low")
+    assert converter.slot_priority() == "low"
+    monkeypatch.delenv(converter.PRIORITY_VARIABLE)
+    assert converter.slot_priority() == "normal"

@@ -1,4 +1,5 @@
 """The step bench's own readings."""
+import re
 import sys
 from pathlib import Path
 
@@ -140,3 +141,28 @@ def test_decision_measures_write_every_column_of_every_decision():
     assert len(rows) == 10
     assert all(len(row.split('"')[1].split()) == len(steps.DECISION_COLUMNS) for row in rows)
     assert any("=0.5400" in line for line in lines)
+
+
+def test_the_step_runs_hold_the_grid_levels_past_the_scored_conversion():
+    import grid
+    vdd = 1.2
+    levels = steps.measure.grid_levels(vdd)
+    up, down = steps.step_runs(vdd, grid.scored_measures(grid.STEP_MEASURES))
+    assert (up.vin_points[0][1], down.vin_points[0][1]) == (levels[0], levels[-1])
+    # the step comes after the second conversion's code (m24) and after the grid's measure windows
+    step = up.vin_points[1][0]
+    assert step == down.vin_points[1][0]
+    assert step > converter.frame_start_ns(1) + 25 * PERIOD
+    windows = [float(x) for line in grid.scored_measures(grid.STEP_MEASURES)
+               for x in re.findall(r"(?:to|at)=([0-9.]+)n", line)]
+    assert windows and max(windows) < step
+    # the grid's measures go to their own file, beside the step bench's measures.txt
+    targets = {line.split()[-1] for line in grid.scored_measures(grid.STEP_MEASURES) if line.startswith("echo")}
+    assert targets == {grid.STEP_MEASURES} != {grid.MEASURES}
+    assert all(line in up.extra_meas for line in grid.scored_measures(grid.STEP_MEASURES))
+
+
+def test_grid_figures_of_the_steps_carry_their_prefix():
+    assert steps.figure_name("t_decide_ns", "step_") == "step_t_decide_ns"
+    assert steps.figure_name("step_code_error_lsb", "step_") == "step_code_error_lsb"
+    assert steps.figure_name("t_decide_ns", "") == "t_decide_ns"

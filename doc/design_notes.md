@@ -212,6 +212,14 @@ Each "offset after the last update" carries the loop's TRIM 1 dither, about plus
 - KLU took 98 s against 99 to 100 s.
 What was changed: the grid in sequence, 9200 CPU-s of a new bench, is a long run (`make grid-sequence`) and not a bench of the sign-off, every long command bench has 100 minutes and the decision bench 60, and the step rows come first among the project's rows, so that the steps bench no longer starts last. The CI run of 27 December from commit 3b3ea76 on a clean clone then took 129.4 minutes on the same machine (sign-off 7513 s): both configurations ended as they should and every row gave its figure, each figure that both runs gave being the same to the last digit, but the run is still over the two hours. Its command benches' decks took 52800 CPU-s, offset_loop 33037 of them (104 decks, about 3.4 CPU-s a clock cycle), grid 6856, decision 3139 and 3254, steps 3130, power 2366 and startup 1023, so the locked rows' benches alone fill about 110 minutes of the 8 cores. What is left is the simulation_time row.
 
+**CI past its two hours (sign-off time, fifth round).** The run of 27 December from commit 3b3ea76 used the eight cores for nearly all of its 125 minutes of sign-off, plain decks included: 7.9 of 8 in every five minutes but the comparator's configuration at the start (6.0 and 7.2) and the last three minutes (2.2). On that machine the decks hold about 55500 CPU-s, 115 minutes of the cores, so even a perfect order of them leaves the whole run near two hours, and only fewer CPU-s can help. Tried on 27 December (offset-loop decks of the same commit's extracted cells, whole 1.65 us runs unless a length is given):
+- Tolerances. Against reltol 1e-4, the bench's reltol 2e-4 already moves the offset after the last update by 0.04 mV (level 3, typical), 0.09 mV (level 0, typical) and 0.28 mV (level 0, fast_hot: +0.165 against -0.111 mV), and the body sensitivity by up to 0.05 mV/mV, so the bench's figures carry about that much of the solver. chgtol 3e-14 ran 23 to 27 % fewer iterations, but at fast_hot it moved both bodies' sum by 1.5 to 2.5 mV and the residual from 1.01 to 1.21 mV (the pump's packets sit on small nodes that chgtol sets), and two of sixteen decks at slow_cold stopped on "timestep too small". chgtol 2e-14 gave 20 % fewer iterations and a ripple of 1.02 LSB at level 0, typical, against 0.55. xtrtol 14 gave 16 to 22 % fewer, offsets within the spread above, but four of the first twenty decks at the three corners stopped on "timestep too small" and ran again at half the reltol, which takes back most of the gain. 5e-14 stopped the same way at level 3, typical. newtrunc gave the same figures to the last digit, and abstol 1e-11 with vntol 1e-5 3 % fewer iterations. None is kept.
+- Where the time goes: a perf profile of the deck puts 61 % in psp103's evaluation and loading, 12 % in its libm calls and 21 % in ngspice itself, and d_cosim with Icarus under 0.2 %.
+What was changed:
+- Both configurations run at once. The comparator's ngspice runs take the project's core slots at low priority: a slot that no run of the converter's configuration waits for (benches/converter.py, core_slot), so they fill the slots that the converter's benches leave idle at their ends and in its fault runs, and its decision bench has 150 minutes for that wait. The first side-by-side run of 24 December (the note "Comparator configuration starved of cores") shared the slots equally with 30-minute time-outs, which the comparator's decision bench ran out of.
+- The power bench converts the tone nine times in one run from reset, as the converter does at 2 MS/s, and measures conversions 1 to 8 over their own frames, where it made eight runs of two conversions; conversion k still samples k - 1 conversions after the zero crossing. That is 4.7 us of transient instead of 9.8. The logic's share goes through the stock flow while the transient runs.
+- The grid bench runs the full-scale steps too. The step bench's two runs start from reset at the lowest and highest grid levels and hold them until m26 of conversion 1, after the scored code is out (m24) and after the grid's own measures, so up to the step they are those levels' grid decks, and the bench scores their second codes for the grid. Six grid decks of two conversions and two step decks of four replace eight and two. The step rows now read grid.step_code_error_lsb and grid.step_t_decide_ns.
+
 The sign-off rehearsal of 25 December from commit abf21df (`.ci/run` on a clean clone, nothing else running) took 62 minutes for both configurations, 10 of them the comparator's, against 90 on 24 December:
 
 | Bench | Configuration | Decks | Simulated us | CPU-s | CPU-s per simulated us |
@@ -342,4 +350,4 @@ Each limit below stays in signoff/pending with its best figure (sign-off rehears
 
 **Crossings at the wrong supply.** The first crossings run (24 December) swapped the corner lines at the head of signoff's decks but kept the `.param vdd` that signoff writes again after the control block. ngspice takes the last definition, so the sampler, pump and noise decks of the two 1.08 V crossings ran at 1.32 V (the noise at "fast and hot, 1.08 V" came out equal to fast_hot's to four digits, which showed it). The runner now sets every supply parameter of the deck, and a test checks the swapped text; the decision bench, which takes its supply from the header, was not affected.
 
-**Comparator configuration starved of cores.** The first rehearsal with the shared core slots (24 December, stopped after 41 minutes) ran both configurations side by side, as before. offset_loop's decks each hold a slot for several minutes, so a slot came free about once a minute and the comparator configuration's 216 short decision decks waited behind them: its decision bench gave no value after its 30 minutes at typical. .ci/run now runs the comparator's configuration first and the converter's after it.
+**Comparator configuration starved of cores.** The first rehearsal with the shared core slots (24 December, stopped after 41 minutes) ran both configurations side by side, as before. offset_loop's decks each hold a slot for several minutes, so a slot came free about once a minute and the comparator configuration's 216 short decision decks waited behind them: its decision bench gave no value after its 30 minutes at typical. .ci/run then ran the comparator's configuration first and the converter's after it; since the fifth round of sign-off time both run at once, the comparator's runs at low priority.

@@ -23,7 +23,7 @@ This is the second cut. Every block is on transistors. The comparator's leaf cel
 
 ## Results
 
-The figures come from the CI run of 27 December from commit 3b3ea76 (`.ci/run` on a clean clone with an empty HOME on 8 cores, the comparator's configuration first, then the converter's, TRIM held at 1 because the trim procedure is not built) unless a row names another run. In both configurations the comparator's four drawn cells (tdamp_pd, vr_divider, preamp, level_shifter) are simulated as extracted, and the other cells as schematics. That run ended as it should: SIGNOFF PASS for the comparator's configuration and SIGNOFF OPEN for the converter's, every row giving its figure. It took 129.4 minutes, over the 120 that a landing allows, on a machine that runs every deck about twice as long as the one of the earlier runs (signoff/pending, simulation_time).
+The figures come from the CI run of 27 December from commit 479e94a (`.ci/run` on a clean clone with an empty HOME on 8 cores, both configurations at once, TRIM held at 1 because the trim procedure is not built) unless a row names another run. In both configurations the comparator's four drawn cells (tdamp_pd, vr_divider, preamp, level_shifter) are simulated as extracted, and the other cells as schematics. That run ended as it should: SIGNOFF PASS for the comparator's configuration and SIGNOFF OPEN for the converter's, every row giving its figure. It took 129.4 minutes, over the 120 that a landing allows, on a machine that runs every deck about twice as long as the one of the earlier runs (signoff/pending, simulation_time).
 
 Comparator, decision bench (limit 7 ns, 1 mV differential, every grid level, octant edge and 191 LSB move):
 
@@ -42,8 +42,8 @@ Converter (forsac configuration, CI run):
 | Row | Limit | typical | slow_cold | fast_hot | Met |
 |---|---|---|---|---|---|
 | function_typical, grid_linearity (fit error) | 1.5 LSB | 0.667 | 1.250 | 1.500 | yes |
-| step_recovery (project row) | 1.5 LSB | 1 | 1 | 0 | yes |
-| step_decision_time (project row) | 7 ns | 2.71 | 5.70 | 1.58 | yes |
+| step_recovery (project row, the grid bench's step runs) | 1.5 LSB | 1 | 1 | 0 | yes |
+| step_decision_time (project row, the grid bench's step runs) | 7 ns | 2.71 | 5.70 | 1.58 | yes |
 | hold_settling | 0.6 mV | 0.307 | 0.394 | 0.588 | yes |
 | residual_offset (ten mismatch samples at typical) | 0.6 mV | 1.41 to 1.78 (1.44 without mismatch) | 1.56 | 1.01 | no |
 | loop_stability (ripple) | 1 LSB | 0.547 (up to 0.967 over the ten samples) | 0.642 | 0.562 | yes |
@@ -61,22 +61,22 @@ forsac_ctrl is checked in Icarus around a behavioural stand-in of the analog top
 
 | Row | Limit | Figure | Run | Met |
 |---|---|---|---|---|
-| logic_bench, failed checks | 0 | 0 on the RTL and 0 on the netlist | CI run from 3b3ea76 | yes |
-| logic_reset, unknown looks after reset | 0 | 0 on the RTL and 0 on the netlist | CI run from 3b3ea76 | yes |
-| flow_routing, routing violations | 0 | 0 DRC errors after detailed routing, 0 antenna nets | CI run from 3b3ea76 | yes |
-| flow_setup, worst setup slack at slow and fast, 5 % derate | 0 ns | 1.108 ns (slow 1.108, fast 2.152) | CI run from 3b3ea76 | yes |
-| flow_hold, worst hold slack at slow and fast, 5 % derate | 0 ns | 0.100 ns (slow 0.369, fast 0.100) | CI run from 3b3ea76 | yes |
+| logic_bench, failed checks | 0 | 0 on the RTL and 0 on the netlist | CI run from 479e94a | yes |
+| logic_reset, unknown looks after reset | 0 | 0 on the RTL and 0 on the netlist | CI run from 479e94a | yes |
+| flow_routing, routing violations | 0 | 0 DRC errors after detailed routing, 0 antenna nets | CI run from 479e94a | yes |
+| flow_setup, worst setup slack at slow and fast, 5 % derate | 0 ns | 1.108 ns (slow 1.108, fast 2.152) | CI run from 479e94a | yes |
+| flow_hold, worst hold slack at slow and fast, 5 % derate | 0 ns | 0.100 ns (slow 0.369, fast 0.100) | CI run from 479e94a | yes |
 
 The flow bench runs the kit's stock OpenROAD flow on forsac_ctrl (140 um square die, clock tree of sg13g2_buf_1) and times the routed block with its extracted wires in OpenSTA, once with the slow Liberty (1.08 V, 125 C) and once with the fast one (1.32 V, -40 C), under the constraints' 5 % derate. The flow itself takes about 80 s on 4 cores.
 
-The power bench adds the logic's share to the transistor runs. It runs the same flow, simulates the routed netlist with its SDF delays at typical through 100 conversions of the 48.8 kHz tone in the logic bench (which must pass, with every output settled within 3 ns of its edge), and reads the logic's power from OpenSTA with the typical Liberty, the extracted wires and that activity. At typical (extracted comparator cells, CI run from 3b3ea76):
+The power bench's transistor runs convert the 48.8 kHz tone from reset, two runs of five conversions each, and average the analog supply's and the input source's energy over conversions 1 to 4 of each, eight conversions one after another on the tone. It adds the logic's share to them. It runs the same flow, simulates the routed netlist with its SDF delays at typical through 100 conversions of the 48.8 kHz tone in the logic bench (which must pass, with every output settled within 3 ns of its edge), and reads the logic's power from OpenSTA with the typical Liberty, the extracted wires and that activity. At typical (extracted comparator cells, CI run from 479e94a):
 
 | Share | Power |
 |---|---|
 | analog supply | 103.19 uW |
-| input source | 0.23 uW |
+| input source | 0.22 uW |
 | logic: 43 flops 73.7 uW, clock tree 33.5 uW, gates, port and hold buffers 38.7 uW | 145.82 uW |
-| total, power row (limit 260 uW) | 249.24 uW, met |
+| total, power row (limit 260 uW) | 249.23 uW, met |
 
 The logic takes more than the 90 uW that the budget gives it, mostly the flops' clock energy at 56 MHz and the tree that drives them, so the margin of the power row is 11 uW. The logic's share moves by several uW with each change of the RTL, as the flow places and routes it afresh (131.75 uW in the rehearsal from commit ff005b8, 135.83 uW in the CI run from commit e11870b).
 
@@ -97,9 +97,9 @@ make grid     # main job: the eight grid inputs converted at typical on transist
 make test     # the project's own tests
 ```
 
-`make signoff` runs the whole sign-off of both configurations, and `.ci/run` is what CI runs. `make logic` runs the logic bench and reset test in build/logic, and `make flow` takes forsac_ctrl through the stock flow in build/flow. `make layout` draws the comparator's cells into build/gds and checks LU.b and the wide-line spacing rules on them with the project's own script. The long runs that CI can't hold are make targets whose results are kept in doc/long_runs.md: `make octant-edges`, `make loop-2000`, `make gate-hold`, `make decision-schematic`, `make offset-gate`, `make crossings` and `make grid-sequence`. `make tables` makes the gm/ID and delay tables of sg13_lv_nmos and sg13_lv_pmos that the cells were sized from (into build/sizing).
+`make signoff` runs the whole sign-off of both configurations at once, as `.ci/run` does, and `.ci/run` is what CI runs. `make logic` runs the logic bench and reset test in build/logic, and `make flow` takes forsac_ctrl through the stock flow in build/flow. `make layout` draws the comparator's cells into build/gds and checks LU.b and the wide-line spacing rules on them with the project's own script. The long runs that CI can't hold are make targets whose results are kept in doc/long_runs.md: `make octant-edges`, `make loop-2000`, `make gate-hold`, `make decision-schematic`, `make offset-gate`, `make crossings` and `make grid-sequence`. `make tables` makes the gm/ID and delay tables of sg13_lv_nmos and sg13_lv_pmos that the cells were sized from (into build/sizing).
 
-The sign-off of both configurations took 67 minutes of wall time on 8 cores (4011 s) in the CI run of 26 December from commit e11870b, with nothing else running, and the whole `.ci/run` 69.5 minutes, against the 45 minutes aimed at. The CI run from commit 96e3518 took 91.7 minutes in all, with scratch simulations on two more cores for part of it. The CI run from commit 6bd5c98 took 149 minutes (sign-off 8694 s) on a machine that ran every deck 1.9 to 2.3 times as long, and its converter configuration failed on time-outs; the grid in sequence added six decks of 9236 CPU-s there. It now runs outside the sign-off (`make grid-sequence`), every long bench has 100 minutes, and the CI run from commit 3b3ea76 on that machine took 129.4 minutes (sign-off 7513 s, 52800 CPU-s of command-bench decks, offset_loop 33037 of them), still over the 120 minutes that a landing allows (signoff/pending, simulation_time). In the rehearsal from commit ff005b8 the flow bench took 117 s (80 s on its own with 4 cores), the power bench runs the same flow once more for the logic's share, and the logic bench takes about 20 s. The offset-loop bench alone is about 36 minutes of the 8 cores on the earlier machine and 69 on that one; the profile is in the design notes.
+The sign-off of both configurations took 77 minutes (4623 s) in the CI run of 27 December from commit 479e94a, and the whole `.ci/run` 81.2 minutes, against the 45 minutes aimed at and the 120 that a landing allows. The two configurations run at once, the comparator's ngspice runs taking the core slots at low priority, so they fill the slots that the converter's benches leave idle; the grid bench runs the full-scale steps, and the power bench converts its tone in two runs (design notes, fifth round of sign-off time). The machine's speed moves a lot: that run's offset-loop decks took 224 CPU-s each, against 318 in the CI run from commit 3b3ea76 on the same machine earlier that day, which took 129.4 minutes (sign-off 7513 s) before these changes. Scaled to 318 CPU-s a deck, the run of 479e94a would take about 109 minutes of sign-off and 113 in all, an estimate and not a run, so on the slower phase the margin to 120 minutes is small (signoff/pending, simulation_time). On the machine of 26 December the CI run from commit e11870b took 69.5 minutes in all. The grid in sequence runs outside the sign-off (`make grid-sequence`), every long bench has 100 minutes and the comparator's decision bench 150. In the rehearsal from commit ff005b8 the flow bench took 117 s (80 s on its own with 4 cores), the power bench runs the same flow once more for the logic's share, and the logic bench takes about 20 s. The offset-loop bench alone is 104 decks, 23248 CPU-s in the run of 479e94a, about 48 minutes of the 8 cores; the profile is in the design notes.
 
 ## Files
 

@@ -217,8 +217,9 @@ What was changed: the grid in sequence, 9200 CPU-s of a new bench, is a long run
 - Where the time goes: a perf profile of the deck puts 61 % in psp103's evaluation and loading, 12 % in its libm calls and 21 % in ngspice itself, and d_cosim with Icarus under 0.2 %.
 What was changed:
 - Both configurations run at once. The comparator's ngspice runs take the project's core slots at low priority: a slot that no run of the converter's configuration waits for (benches/converter.py, core_slot), so they fill the slots that the converter's benches leave idle at their ends and in its fault runs, and its decision bench has 150 minutes for that wait. The first side-by-side run of 24 December (the note "Comparator configuration starved of cores") shared the slots equally with 30-minute time-outs, which the comparator's decision bench ran out of.
-- The power bench converts the tone nine times in one run from reset, as the converter does at 2 MS/s, and measures conversions 1 to 8 over their own frames, where it made eight runs of two conversions; conversion k still samples k - 1 conversions after the zero crossing. That is 4.7 us of transient instead of 9.8. The logic's share goes through the stock flow while the transient runs.
+- The power bench converts the tone in two runs from reset, as the converter does at 2 MS/s, five conversions each, and measures conversions 1 to 4 of each over their own frames, where it made eight runs of two conversions; the eight measured conversions still sample 0 to 7 conversions after the zero crossing. That is 5.4 us of transient instead of 9.8. One run of nine conversions gave 249.226 uW against 249.241 (signoff sim, typical, 27 December) but held one core for 1132 CPU-s, long enough to end the sign-off, so the tone is split in two. The logic's share goes through the stock flow while the transients run.
 - The grid bench runs the full-scale steps too. The step bench's two runs start from reset at the lowest and highest grid levels and hold them until m26 of conversion 1, after the scored code is out (m24) and after the grid's own measures, so up to the step they are those levels' grid decks, and the bench scores their second codes for the grid. Six grid decks of two conversions and two step decks of four replace eight and two. The step rows now read grid.step_code_error_lsb and grid.step_t_decide_ns.
+The CI run of 27 December from commit 479e94a (`.ci/run` on a clean clone, empty HOME, nothing else running) then took 81.2 minutes in all and 4623 s of sign-off: comparator SIGNOFF PASS, forsac SIGNOFF OPEN, every figure as in the run of 3b3ea76 but power (249.230 against 249.241 uW). The cores were busy 7.8 to 8.5 of 8 in every five minutes up to the last three, the comparator's three settling decks ran at the start and its 108 case decks from minute 69, when the converter's decks no longer filled the slots, to minute 75, so its configuration ended during the converter's fault runs. The decks took 34142 CPU-s: offset_loop 23248 (104 decks), grid 5049 (24, steps included), decision 2156 and 2247 in the two configurations, power 788 (2) and startup 654 (3). The machine ran faster than in the run of 3b3ea76: the unchanged offset-loop decks took 224 CPU-s each against 318. At 318 the same run would need about 109 minutes of sign-off, so on the slower phase it is inside two hours by a few minutes only, an estimate and not a run.
 
 The sign-off rehearsal of 25 December from commit abf21df (`.ci/run` on a clean clone, nothing else running) took 62 minutes for both configurations, 10 of them the comparator's, against 90 on 24 December:
 

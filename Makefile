@@ -43,7 +43,12 @@ test: all
 grid: all
 	$(SIGNOFF) sim $(CONFIG) grid --corner typical
 
-# both configurations at once, the comparator's ngspice runs at low priority for the core slots
+# Both configurations at once. Every ngspice run of either takes one of the same eight core slots,
+# and the comparator's runs take theirs at low priority: a slot that no run of the converter's
+# configuration is waiting for. So they fill the slots that the converter's benches leave idle as
+# they end and during its fault runs; a converter deck that starts to wait meanwhile waits at most
+# for the end of one comparator deck. The comparator's output is kept in a file and printed when
+# both have ended.
 signoff: all
 	FORSAC_SLOT_PRIORITY=low $(SIGNOFF) run signoff/comparator.toml > build/comparator-signoff.log 2>&1 & \
 	comparator=$$!; status=0; \

@@ -189,12 +189,13 @@ SLOT_FOLDER = ROOT / "build" / "ngspice-slots"
 # Priority of this process's runs for the core slots: "normal", or "low" for runs that may only take a
 # slot that no normal run is waiting for.
 PRIORITY_VARIABLE = "FORSAC_SLOT_PRIORITY"
+PRIORITIES = ("normal", "low")
 
 
 def slot_priority():
     """The priority that the environment gives this process's runs; anything else than the two names fails."""
     value = os.environ.get(PRIORITY_VARIABLE, "normal")
-    if value not in ("normal", "low"):
+    if value not in PRIORITIES:
         raise ValueError(f"{PRIORITY_VARIABLE} must be normal or low, not {value!r}")
     return value
 
@@ -215,7 +216,7 @@ def core_slot(count=None, folder=None, priority=None):
     """
     count = count or os.cpu_count() or 1
     priority = priority or slot_priority()
-    if priority not in ("normal", "low"):
+    if priority not in PRIORITIES:
         raise ValueError(f"slot priority must be normal or low, not {priority!r}")
     folder = Path(folder or SLOT_FOLDER)
     folder.mkdir(parents=True, exist_ok=True)

@@ -60,8 +60,6 @@ def main():
     levels = measure.grid_levels(vdd)
     inner = [level_run(k, v, vdd) for k, v in enumerate(levels) if 0 < k < len(levels) - 1]
     stepped = steps.step_runs(vdd, scored_measures(STEP_MEASURES))
-    for run in stepped:
-        run.probes = list(dict.fromkeys(run.probes + [VDAC]))
     folders = converter.simulate_all(inner + stepped, inputs)
     # level 0 is the up run's start, the top level the down run's
     by_level = ([(folders[-2], STEP_MEASURES)] + [(folder, MEASURES) for folder in folders[:-2]]

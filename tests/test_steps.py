@@ -160,6 +160,8 @@ def test_the_step_runs_hold_the_grid_levels_past_the_scored_conversion():
     targets = {line.split()[-1] for line in grid.scored_measures(grid.STEP_MEASURES) if line.startswith("echo")}
     assert targets == {grid.STEP_MEASURES} != {grid.MEASURES}
     assert all(line in up.extra_meas for line in grid.scored_measures(grid.STEP_MEASURES))
+    # and the nodes that the grid's measures read are saved in both runs
+    assert all(set(grid.GATES + [grid.TAIL, grid.VDAC]) <= set(run.probes) for run in (up, down))
 
 
 def test_grid_figures_of_the_steps_carry_their_prefix():

@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/forsac.toml
 
 .PHONY: all rtl cells layout tables test grid signoff logic flow octant-edges loop-2000 gate-hold decision-schematic \
-        crossings offset-gate grid-sequence clean
+        crossings offset-gate clean
 
 all: build/python-packages rtl cells layout
 
@@ -85,10 +85,6 @@ decision-schematic: all
 # each block's shortest bench at the four corner crossings, extracted comparator cells
 crossings: all
 	python3 benches/crossings.py
-
-# the grid's eight levels converted one after another, at the three corners, extracted comparator cells
-grid-sequence: all
-	$(SIGNOFF) sim $(CONFIG) grid_sequence
 
 # the comparator's offset against its common gate level, ten mismatch samples at typical, schematic cells
 offset-gate: all

@@ -3,11 +3,18 @@
 
 The grid bench converts every level from reset. Here each level follows the last, so the scored codes
 take whatever state the offset loop and the stored estimate hold after the previous level, as they do
-in use. Two runs from reset cover the eight levels: each converts its first level LEAD times, then every
-level of its order twice. The source moves in the hold of the conversion before a level's first one,
-CHANGE_LEAD_NS before SAMPLE rises, so that conversion, the previous level's scored one, holds its
+in use. Two orders from reset cover the eight levels: each converts its first level `lead` times, then
+every level of the order twice. The source moves in the hold of the conversion before a level's first
+one, CHANGE_LEAD_NS before SAMPLE rises, so that conversion, the previous level's scored one, holds its
 sample while the source moves.
+
+The loop's three updates a frame leave alternate conversions either side of its null, so the phase of
+that dither which a scored code meets follows the parity of its conversion number. Each order is run
+with three and with four lead conversions, which puts every scored code at both phases, and in use noise
+decides which phase each conversion meets. The figure is the worst fit error over every choice of one
+of its two scored codes for each level.
 """
+import itertools
 import sys
 from pathlib import Path
 
@@ -19,8 +26,7 @@ import steps  # noqa: E402
 
 PERIOD = converter.MASTER_PERIOD_NS
 ORDERS = {"low_high": (0, 7, 1, 6), "middle": (2, 5, 3, 4)}
-LEAD = 3
-FRAMES = LEAD + 2 * 4
+LEADS = (3, 4)
 SAMPLE_RISE_CYCLE = 27
 # 14 master cycles: m13 of the conversion before, its fifth decision
 CHANGE_LEAD_NS = 250.0
@@ -28,56 +34,76 @@ EDGE_NS = 0.2
 SAMPLING_CYCLE = 4
 
 
-def first_frame(position):
+def frames(lead):
+    """Conversions of one run: the lead ones, then two for each of the order's four levels."""
+    return lead + 2 * 4
+
+
+def first_frame(position, lead):
     """Conversion number of the first conversion of the level at this position of an order."""
-    return 0 if position == 0 else LEAD + 2 * position
+    return 0 if position == 0 else lead + 2 * position
 
 
-def scored_frame(position):
-    return LEAD + 2 * position + 1
+def scored_frame(position, lead):
+    return lead + 2 * position + 1
 
 
-def change_ns(position):
+def change_ns(position, lead):
     """The source's move to the level at this position: in the hold before its first conversion."""
-    before = first_frame(position) - 1
+    before = first_frame(position, lead) - 1
     return converter.frame_start_ns(before) + SAMPLE_RISE_CYCLE * PERIOD - CHANGE_LEAD_NS
 
 
-def source_points(volts):
+def source_points(volts, lead):
     """Source behind the 10 kOhm: the first level from reset, then each move with a 0.2 ns edge."""
     points = [(0.0, volts[0])]
     for position in range(1, len(volts)):
-        t = change_ns(position)
+        t = change_ns(position, lead)
         points += [(t, volts[position - 1]), (t + EDGE_NS, volts[position])]
     return points
 
 
-def sampling_measures(order):
+def sampling_measures(order, lead):
     """VIN at each scored conversion's sampling instant, where SAMPLE falls at m4."""
     lines = []
     for position in range(len(order)):
-        at = converter.frame_start_ns(scored_frame(position)) + SAMPLING_CYCLE * PERIOD
+        at = converter.frame_start_ns(scored_frame(position, lead)) + SAMPLING_CYCLE * PERIOD
         lines.append(f"meas tran vin_{position} find v(vin) at={at:.3f}n")
     lines.append(f"echo \"{' '.join(f'$&vin_{k}' for k in range(len(order)))}\" > sampled.txt")
     return lines + ["rusage time"]
 
 
-def sequence_run(name, order, levels, vdd):
+def sequence_run(name, order, levels, vdd, lead):
     volts = [levels[k] for k in order]
-    return converter.Run(name=name, vin_points=source_points(volts), frames=FRAMES, vdd=vdd, trim=grid.TRIM,
-                         extra_meas=sampling_measures(order))
+    return converter.Run(name=name, vin_points=source_points(volts, lead), frames=frames(lead), vdd=vdd,
+                         trim=grid.TRIM, extra_meas=sampling_measures(order, lead))
 
 
-def scored_codes(codes):
+def scored_codes(codes, lead):
     """The second code of every level of an order, from one code per conversion."""
-    codes = steps.frame_codes(codes, FRAMES)
-    return [codes[scored_frame(position)] for position in range(4)]
+    codes = steps.frame_codes(codes, frames(lead))
+    return [codes[scored_frame(position, lead)] for position in range(4)]
 
 
 def residuals_lsb(levels, scored):
     """Each level's code less the least-squares line through all eight."""
     offset, slope = measure.line_fit(levels, scored)
     return [code - (offset + slope * v) for v, code in zip(levels, scored)]
+
+
+def worst_choice(levels, choices):
+    """Worst fit error over every choice of one scored code for each level, and the codes that give it.
+
+    choices holds, for each level, the codes it was scored at (one for each phase of the dither).
+    """
+    if len(choices) != len(levels) or any(not codes for codes in choices):
+        raise ValueError("every level needs at least one scored code")
+    worst_error, worst_codes = None, None
+    for codes in itertools.product(*[sorted(set(c)) for c in choices]):
+        error = measure.fit_error_lsb(levels, list(codes))
+        if worst_error is None or error > worst_error:
+            worst_error, worst_codes = error, list(codes)
+    return worst_error, worst_codes
 
 
 def read_sampled(path, count):
@@ -91,27 +117,32 @@ def main():
     inputs = converter.signoff_inputs()
     vdd = inputs["vdd"]
     levels = measure.grid_levels(vdd)
-    runs = [sequence_run(name, order, levels, vdd) for name, order in ORDERS.items()]
+    plan = [(name, order, lead) for lead in LEADS for name, order in ORDERS.items()]
+    runs = [sequence_run(f"{name}_lead{lead}", order, levels, vdd, lead) for name, order, lead in plan]
     folders = converter.simulate_all(runs, inputs)
     print(f"grid in sequence at {inputs['corner']}, schematic and extracted cells as configured: TRIM {grid.TRIM} "
-          f"held fixed, {LEAD} conversions of the first level, then each level twice, the source moved "
-          f"{CHANGE_LEAD_NS:.0f} ns before SAMPLE rises")
-    scored = [None] * len(levels)
+          f"held fixed, {' and '.join(str(lead) for lead in LEADS)} conversions of the first level, then each "
+          f"level twice, the source moved {CHANGE_LEAD_NS:.0f} ns before SAMPLE rises")
+    scored = {lead: [None] * len(levels) for lead in LEADS}
     settle = []
-    for run, (name, order), folder in zip(runs, ORDERS.items(), folders):
+    for run, (name, order, lead), folder in zip(runs, plan, folders):
         listing = converter.read_codes(folder / "dout.txt")
-        codes = steps.frame_codes(listing, FRAMES)
+        codes = steps.frame_codes(listing, frames(lead))
         sampled = read_sampled(folder / "sampled.txt", len(order))
-        print(f"{name}: levels {' '.join(str(k) for k in order)}, codes {' '.join(str(c) for c in codes)}, "
+        print(f"{run.name}: levels {' '.join(str(k) for k in order)}, codes {' '.join(str(c) for c in codes)}, "
               f"CPU {steps.analysis_seconds(folder / 'deck.log'):.0f} s")
-        for position, (level, code) in enumerate(zip(order, scored_codes(listing))):
-            scored[level] = code
+        for position, (level, code) in enumerate(zip(order, scored_codes(listing, lead))):
+            scored[lead][level] = code
             settle.append((sampled[position] - levels[level]) * 1e3)
-    if None in scored:
-        raise SystemExit("the orders do not cover every grid level")
-    for index, (vin, code, error) in enumerate(zip(levels, scored, residuals_lsb(levels, scored))):
-        print(f"level {index}: source {vin:.4f} V, scored code {code}, {error:+.2f} LSB from the line")
-    print(f"fit_error_lsb = {measure.fit_error_lsb(levels, scored):.3f}")
+    for lead in LEADS:
+        if None in scored[lead]:
+            raise SystemExit("the orders do not cover every grid level")
+        print(f"{lead} lead conversions: scored codes {' '.join(str(c) for c in scored[lead])}, "
+              f"fit error {measure.fit_error_lsb(levels, scored[lead]):.3f} LSB")
+    error, codes = worst_choice(levels, [[scored[lead][k] for lead in LEADS] for k in range(len(levels))])
+    for index, (vin, code, residual) in enumerate(zip(levels, codes, residuals_lsb(levels, codes))):
+        print(f"level {index}: source {vin:.4f} V, worst choice {code}, {residual:+.2f} LSB from the line")
+    print(f"fit_error_lsb = {error:.3f}")
     print(f"vin_settle_mv = {measure.worst(settle):.3f}")
 
 

@@ -1,6 +1,6 @@
 # Long runs
 
-These runs are too long for CI. Each is a make target, and its last result is kept here, failures too. All hold TRIM at 1 and name the design they ran. All are schematic simulations but the grid in sequence, which `signoff sim` runs on the converter's configuration, with the comparator's four drawn cells extracted and the rest as schematics.
+These runs are too long for CI. Each is a make target, and its last result is kept here, failures too. All hold TRIM at 1, and each names the design it ran and whether its cells were schematics or extracted.
 
 ## Octant edges (`make octant-edges`)
 
@@ -86,17 +86,3 @@ Run of 25 December from commit 5af004a (kick capacitors of 1.70 um, shifter capa
 Every block works at every crossing: the comparator makes every decision and the pump keeps all four rows. The misses are those of the sign-off's corners, a little larger: hold_settling at both fast crossings (0.563 mV at fast_hot in the sign-off), the noise at both fast crossings (0.352 mV at fast_hot) and the decision bench's input error everywhere. They are listed under `crossings` in signoff/pending, not yet rows of the project's configuration, because the three corners' rows already fail for the same causes.
 
 The first run (24 December) ran the sampler, pump and noise decks of the two 1.08 V crossings at 1.32 V (design notes, "Crossings at the wrong supply"); its figures are superseded by this run.
-
-## Grid in sequence (`make grid-sequence`)
-
-The grid bench converts every level from reset. This run converts the eight grid levels one after another, so each scored code takes the state that the offset loop and the stored estimate hold after the previous level. Two runs from reset cover the levels, 0, 7, 1, 6 and 2, 5, 3, 4: each converts its first level three times, then every level of its order twice, and the second conversion of each level is scored against a least-squares line through all eight. The source moves through 10 kOhm with a 0.2 ns edge, 250 ns before SAMPLE rises, in the hold of the previous level's scored conversion. Its limit is the grid row's, 1.5 LSB. The six decks take about 9200 CPU-s, 19 minutes of the 8 cores on the machine of the CI run of 27 December, longer than a bench of the sign-off may take, so the run stands here.
-
-Run of 27 December from commit 02b3a11 (`signoff sim signoff/forsac.toml grid_sequence`, the target's command; the circuit is the same at commit 3b3ea76), 4.71 pF pump bodies:
-
-| Corner | Codes, levels 0 7 1 6 (eleven conversions) | Codes, levels 2 5 3 4 | Scored codes, levels 0 to 7 | Fit error (1.5 LSB) |
-|---|---|---|---|---|
-| typical | 32 32 33 32 33, 1023 1009, 180 171, 868 869 | 310 310 311 310 311, 728 729, 450 450, 589 589 | 33 171 311 450 589 729 869 1009 | 1.000 |
-| slow_cold | 33 34 33 33 33, 1023 1009, 181 173, 1023 869 | 312 312 311 312 311, 729 729, 450 450, 590 590 | 33 173 311 450 590 729 869 1009 | 0.893 |
-| fast_hot | 33 32 32 33 33, 1008 1009, 188 171, 870 870 | 310 309 310 310 310, 729 730, 450 450, 590 589 | 33 171 310 450 589 730 870 1009 | 1.333 |
-
-Every corner meets the limit. The largest residuals are +1.00 LSB at level 0 (typical), +0.89 at level 1 (slow_cold) and +1.33 at level 0 (fast_hot). The first code after the move up to level 7 (typical) and to level 6 (slow_cold) read 1023; the scored second codes are in line. With the 2.91 pF bodies of commit 3fe23fb the same run read 1.583, 1.202 and 1.583 LSB (26 December).

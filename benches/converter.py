@@ -301,6 +301,25 @@ def simulate_all(runs, inputs):
     return side_by_side(lambda run: simulate(run, inputs), runs)
 
 
+def simulate_long_first(long_runs, short_runs, inputs, poll_s=1.0, run=None):
+    """Run the long decks side by side, and the short ones once every long deck holds its core slot.
+
+    The corners of a bench run at once and their decks take the core slots in no set order, so a long
+    deck that waits behind short ones ends late. run_deck writes deck.log once it holds a slot, so the
+    short decks wait until each long deck's log is there or its run has ended. Returns the folders,
+    long runs first.
+    """
+    from concurrent.futures import ThreadPoolExecutor
+    run = run or simulate
+    with ThreadPoolExecutor(max_workers=max(1, len(long_runs))) as pool:
+        futures = [pool.submit(run, item, inputs) for item in long_runs]
+        logs = [Path(inputs["folder"]) / item.name / "deck.log" for item in long_runs]
+        while not all(log.exists() or future.done() for log, future in zip(logs, futures)):
+            time.sleep(poll_s)
+        short = side_by_side(lambda item: run(item, inputs), short_runs)
+        return [future.result() for future in futures] + short
+
+
 def read_measures(path):
     """Values that a deck's measures wrote as 'name value' lines."""
     values = {}

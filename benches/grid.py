@@ -6,6 +6,10 @@ those levels and step to the other one only after the second conversion's code i
 conversion 1). Up to the step each is the same deck as the level's own run, so the bench scores their
 second codes for the grid and their later conversions for the step rows (figures named step_*),
 and runs six decks of two conversions and two of four instead of eight and two.
+
+The bench also runs the grid in sequence (benches/grid_sequence.py), whose figures are named
+sequence_*. Its four decks convert eleven or twelve times each, so they take their cores first and the
+short decks fill the others around them.
 """
 import sys
 from pathlib import Path
@@ -54,13 +58,16 @@ TRIM = 1
 
 
 def main():
+    import grid_sequence
     import steps
     inputs = converter.signoff_inputs()
     vdd = inputs["vdd"]
     levels = measure.grid_levels(vdd)
+    sequence, plan = grid_sequence.sequence_runs(levels, vdd)
     inner = [level_run(k, v, vdd) for k, v in enumerate(levels) if 0 < k < len(levels) - 1]
     stepped = steps.step_runs(vdd, scored_measures(STEP_MEASURES))
-    folders = converter.simulate_all(inner + stepped, inputs)
+    every = converter.simulate_long_first(sequence, inner + stepped, inputs)
+    sequence_folders, folders = every[:len(sequence)], every[len(sequence):]
     # level 0 is the up run's start, the top level the down run's
     by_level = ([(folders[-2], STEP_MEASURES)] + [(folder, MEASURES) for folder in folders[:-2]]
                 + [(folders[-1], STEP_MEASURES)])
@@ -86,6 +93,7 @@ def main():
     print(f"pair_vgs_max_v = {max(vgs_max):.4f}")
     print(f"vdac_estimate_error_mv = {measure.worst(estimate_error):.2f}")
     steps.report(stepped, folders[-2:], vdd, inputs["corner"], prefix="step_")
+    grid_sequence.report(sequence, plan, sequence_folders, levels, inputs["corner"], prefix="sequence_")
 
 
 if __name__ == "__main__":

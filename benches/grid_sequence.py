@@ -13,6 +13,9 @@ that dither which a scored code meets follows the parity of its conversion numbe
 with three and with four lead conversions, which puts every scored code at both phases, and in use noise
 decides which phase each conversion meets. The figure is the worst fit error over every choice of one
 of its two scored codes for each level.
+
+The grid bench runs these decks first among its own (benches/grid.py), so that their eleven or twelve
+conversions start with the bench.
 """
 import itertools
 import sys
@@ -113,19 +116,22 @@ def read_sampled(path, count):
     return [float(w) for w in words]
 
 
-def main():
-    inputs = converter.signoff_inputs()
-    vdd = inputs["vdd"]
-    levels = measure.grid_levels(vdd)
-    plan = [(name, order, lead) for lead in LEADS for name, order in ORDERS.items()]
-    runs = [sequence_run(f"{name}_lead{lead}", order, levels, vdd, lead) for name, order, lead in plan]
-    folders = converter.simulate_all(runs, inputs)
-    print(f"grid in sequence at {inputs['corner']}, schematic and extracted cells as configured: TRIM {grid.TRIM} "
-          f"held fixed, {' and '.join(str(lead) for lead in LEADS)} conversions of the first level, then each "
-          f"level twice, the source moved {CHANGE_LEAD_NS:.0f} ns before SAMPLE rises")
+def sequence_runs(levels, vdd):
+    """Both orders with three and with four lead conversions, and the (order, lead) of each run."""
+    plan = [(order, lead) for lead in LEADS for order in ORDERS]
+    runs = [sequence_run(f"{name}_lead{lead}", ORDERS[name], levels, vdd, lead) for name, lead in plan]
+    return runs, plan
+
+
+def report(runs, plan, folders, levels, corner, prefix=""):
+    """Print every run's codes and each level's scored codes, and the figures with PREFIX on each name."""
+    print(f"grid in sequence at {corner}: TRIM {grid.TRIM} held fixed, "
+          f"{' and '.join(str(lead) for lead in LEADS)} conversions of the first level, then each level twice, "
+          f"the source moved {CHANGE_LEAD_NS:.0f} ns before SAMPLE rises")
     scored = {lead: [None] * len(levels) for lead in LEADS}
     settle = []
-    for run, (name, order, lead), folder in zip(runs, plan, folders):
+    for run, (name, lead), folder in zip(runs, plan, folders):
+        order = ORDERS[name]
         listing = converter.read_codes(folder / "dout.txt")
         codes = steps.frame_codes(listing, frames(lead))
         sampled = read_sampled(folder / "sampled.txt", len(order))
@@ -142,9 +148,6 @@ def main():
     error, codes = worst_choice(levels, [[scored[lead][k] for lead in LEADS] for k in range(len(levels))])
     for index, (vin, code, residual) in enumerate(zip(levels, codes, residuals_lsb(levels, codes))):
         print(f"level {index}: source {vin:.4f} V, worst choice {code}, {residual:+.2f} LSB from the line")
-    print(f"fit_error_lsb = {error:.3f}")
-    print(f"vin_settle_mv = {measure.worst(settle):.3f}")
-
-
-if __name__ == "__main__":
-    main()
+    print(f"{steps.figure_name('fit_error_lsb', prefix)} = {error:.3f}")
+    print(f"{steps.figure_name('vin_settle_mv', prefix)} = {measure.worst(settle):.3f}")
+    return error

@@ -205,4 +205,9 @@ Grid in sequence
      - Levels converted in sequence met the TRIM 1 dither in either phase: grid in sequence 1.58 LSB at typical and fast_hot.
      - minor
      - Bodies of 4.71 pF, so each pump step is 0.6 times as large.
-     - make grid-sequence (long run)
+     - grid_in_sequence (project row)
+   * - Q2
+     - At the other dither phase fast_hot read 1.83 LSB: VH follows VDAC through 6.3 fF of shifter wiring, and NMOS gate current lifts level 0.
+     - serious
+     - Open; three attempts recorded.
+     - grid_in_sequence (project row)

@@ -239,3 +239,46 @@ def test_a_garbled_slot_priority_fails(tmp_path, monkeypatch):
     assert converter.slot_priority() == "low"
     monkeypatch.delenv(converter.PRIORITY_VARIABLE)
     assert converter.slot_priority() == "normal"
+
+
+class Named:
+    def __init__(self, name):
+        self.name = name
+
+
+def fake_runner(tmp_path, delays, events):
+    """A stand-in for simulate: a long run takes its slot (writes deck.log) after its delay."""
+    def run(item, inputs):
+        folder = Path(inputs["folder"]) / item.name
+        folder.mkdir(parents=True, exist_ok=True)
+        events.append(("start", item.name, time.monotonic()))
+        time.sleep(delays.get(item.name, 0.0))
+        (folder / "deck.log").write_text("")
+        events.append(("slot", item.name, time.monotonic()))
+        return folder
+    return run
+
+
+def test_short_decks_wait_until_every_long_deck_holds_its_slot(tmp_path):
+    events = []
+    long_runs = [Named("seq_a"), Named("seq_b")]
+    short_runs = [Named("level1"), Named("level2"), Named("up")]
+    run = fake_runner(tmp_path, {"seq_a": 0.05, "seq_b": 0.3}, events)
+    folders = converter.simulate_long_first(long_runs, short_runs, {"folder": tmp_path}, poll_s=0.01, run=run)
+    assert [f.name for f in folders] == ["seq_a", "seq_b", "level1", "level2", "up"]
+    last_slot = max(t for kind, name, t in events if kind == "slot" and name.startswith("seq"))
+    first_short = min(t for kind, name, t in events if kind == "start" and not name.startswith("seq"))
+    assert first_short >= last_slot
+
+
+def test_a_long_deck_that_fails_before_its_slot_fails_the_bench(tmp_path):
+    def run(item, inputs):
+        if item.name == "seq_a":
+            raise RuntimeError("no deck")
+        folder = Path(inputs["folder"]) / item.name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "deck.log").write_text("")
+        return folder
+    with pytest.raises(RuntimeError):
+        converter.simulate_long_first([Named("seq_a")], [Named("level1")], {"folder": tmp_path}, poll_s=0.01,
+                                      run=run)

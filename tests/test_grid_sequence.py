@@ -140,3 +140,49 @@ def test_the_worst_choice_needs_a_code_for_every_level():
         gs.worst_choice(levels, [[41 + 134 * k] for k in range(7)])
     with pytest.raises(ValueError):
         gs.worst_choice(levels, [[41 + 134 * k] for k in range(7)] + [[]])
+
+
+def sequence_folders(tmp_path, codes_by_run, vdd=1.32):
+    """Run folders as the bench leaves them: codes, sampled inputs and the analysis time."""
+    levels = measure.grid_levels(vdd)
+    runs, plan = gs.sequence_runs(levels, vdd)
+    folders = []
+    for run, (name, _), codes in zip(runs, plan, codes_by_run):
+        folder = tmp_path / run.name
+        folder.mkdir()
+        listing(folder / "dout.txt", codes)
+        (folder / "sampled.txt").write_text(" ".join(f"{levels[k]:.5f}" for k in gs.ORDERS[name]) + "\n")
+        (folder / "deck.log").write_text("Total analysis time (seconds) = 800.5\n")
+        folders.append(folder)
+    return runs, plan, folders, levels
+
+
+# codes of the fast_hot runs of 28 December on the circuit of commit e337c31, in the bench's run order
+FAST_HOT = [[33, 32, 32, 33, 33, 1008, 1009, 188, 171, 870, 870],
+            [310, 309, 310, 310, 310, 729, 730, 450, 450, 590, 589],
+            [33, 32, 32, 33, 32, 33, 1007, 1010, 188, 170, 869, 871],
+            [310, 309, 310, 310, 310, 310, 730, 730, 449, 450, 589, 590]]
+
+
+def test_the_report_scores_the_worst_choice_of_both_leads(tmp_path, capsys):
+    runs, plan, folders, levels = sequence_folders(tmp_path, FAST_HOT)
+    assert [lead for _, lead in plan] == [3, 3, 4, 4]
+    error = gs.report(runs, plan, folders, levels, "fast_hot", prefix="sequence_")
+    out = capsys.readouterr().out
+    assert error == pytest.approx(1.917, abs=1e-3)
+    assert "sequence_fit_error_lsb = 1.917" in out
+    assert "3 lead conversions: scored codes 33 171 310 450 589 730 870 1009, fit error 1.333 LSB" in out
+    assert "4 lead conversions: scored codes 33 170 310 450 590 730 871 1010, fit error 1.833 LSB" in out
+    # the lead-4 runs' twelve codes in the lead-3 runs' folders, and the other way round, fail
+    swapped = tmp_path / "swapped"
+    swapped.mkdir()
+    runs, plan, folders, levels = sequence_folders(swapped, [FAST_HOT[2], FAST_HOT[3], FAST_HOT[0], FAST_HOT[1]])
+    with pytest.raises(ValueError):
+        gs.report(runs, plan, folders, levels, "fast_hot")
+
+
+def test_the_report_fails_on_a_missing_run_file(tmp_path):
+    runs, plan, folders, levels = sequence_folders(tmp_path, FAST_HOT)
+    (folders[1] / "sampled.txt").unlink()
+    with pytest.raises(FileNotFoundError):
+        gs.report(runs, plan, folders, levels, "fast_hot")

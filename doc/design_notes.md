@@ -288,6 +288,27 @@ The lever of this change is the dither's size at the input, through the bodies' 
 
 The 4.06 pF bodies went through a whole sign-off of both configurations in a scratch copy: every row that held still held, step_decision_time came within its limit (5.68 ns), residual_offset over the mismatch samples fell from 1.59 to 2.07 to 1.24 to 1.89 mV and loop_stability to 0.62, 0.80 and 1.09 LSB, but the start-up bench's figure at fast_hot rose from 1.09 to 1.24 mV, with a ripple of 1.03 LSB in its last 16 updates. offset_loop's level 4 at fast_hot shows what such a window holds: BP - BN alternating 6.1 and 3.5 mV, then, after one update that repeats its direction, 6.1 and 8.7 mV, a slip of the dither pattern that comes at any step size once the unequal up and down steps have drifted by one. A change that worsens a listed miss by more than a tenth at any corner is not kept, so neither 3.46 nor 4.06 pF was. With 4.71 pF the dither is about 2 mV of BP - BN a step, 0.33 mV at the input. The same signoff sim runs on the 4.71 pF bodies gave grid 0.667, 1.25 and 1.50 LSB, steps 1, 1 and 0 LSB with every decision within 5.70 ns (step_decision_time met), offset_loop 1.44, 1.56 and 1.01 mV with a ripple of 0.55, 0.64 and 0.56 LSB (loop_stability met), and the comparator configuration's sign-off passed with 5.92 ns at slow_cold; the pump bench gives 0.036 to 0.039 mV at TRIM 0 and 1.06 to 1.14 mV at TRIM 7, up over down within 1.13. With 60 ns of CP_PRE the pump bench starts the bodies 0.25 V below VDD at slow_cold; in the converter CP_PRE lasts for the reset and about 100 ns after it. The mismatch samples, noise, sampler, hold droop and power were first run on it by the CI run of commit 6bd5c98: residual_offset 1.41 to 1.78 mV over the eight samples that finished (1.59 to 2.07 over ten before) with loop_stability up to 0.97 LSB among them, and comparator_noise, hold_settling, hold_droop and the analog supply's power as before.
 
+## Grid in sequence at both phases of the dither
+
+**One phase a level is a sample, not a bound.** The grid in sequence read 1.333 LSB at fast_hot with three lead conversions, but one more conversion of the first level moves every scored code to the loop's other phase, and that run reads 1.833 LSB (scored codes 33 170 310 450 590 730 871 1010). In use noise decides which phase a conversion meets, so benches/grid_sequence.py now runs both orders with three and with four lead conversions and scores the worst fit error over every choice of one of each level's two codes: 1.917 LSB at fast_hot, level 0 at +1.92 LSB (`signoff sim signoff/forsac.toml grid_sequence --corner fast_hot`, extracted comparator cells, 28 December, on the circuit of commit e337c31). The project row grid_in_sequence holds that bound to the grid row's 1.5 LSB at every corner, and the bench runs in the sign-off. Its twelve decks took 770 to 1070 CPU-s each at fast_hot, one of them after a retry on "timestep too small". When each level's two codes differ by one, the worst choice costs up to 0.83 LSB at an end level by itself (0.58 from its own code, 0.25 from the line's tilt when the far levels read high), so the systematic part of the bow must stay under about 0.65 LSB at every level.
+
+**What lifts level 0 at fast_hot.** Scratch decks of the grid bench's level runs at fast_hot, with VH and VDAC saved, on the sign-off's extracted netlist:
+- VH follows VDAC through the conversion. From the sampling instant to the last trial VH moved by -5.77, -4.91, -3.04, -0.93, +1.44, +4.24, +7.13 and +8.61 mV at levels 0 to 7, 1.0 to 1.7 % of VDAC's travel from the MSB trial to the code. The ratio's change from level to level leaves +0.88 LSB at level 0 after the line fit. A static deck (comparator held in reset, VDAC stepped by 0.3 V, VH held on the sampler) gave 1.1 to 1.3 %, 1.0 to 1.25 % without the preamp, and under 0.01 % with the schematic level shifters, so it is the drawn shifters' wiring: 3.45 fF from VH to PLATE in the minus shifter, whose plate sits on VDAC, and 2.84 fF from VDAC to PLATE in the plus shifter, whose plate sits on VH. The Metal1 and Metal3 columns of each plate switch run 0.3 um apart for about 11 um, beside the device strips.
+- The plus plate's VH switch lifts VH at level 0. Its NMOS XMNH is on with the gate at VDD, and at fast_hot it passes 1.1 nA of gate current with the channel at 0.05 V (0.035 nA at 0.6 V). A hold deck at 0.05 V rose 2.4 mV/us with the plus shifter in place and did not rise without it, and with the wiring above moved to VSS the level 0 conversion still rose by 0.82 mV from the sampling instant to its last trial.
+- The conversion offset after the last update differs by level: +0.17, +0.03, -0.17, -0.31, -0.41, -0.39, -0.27 and -0.27 mV at levels 0 to 7 (offset-loop bench at fast_hot, the same netlist), about 0.4 LSB more at level 0 than in the middle.
+- The sampled VH is in line: its residuals from a line through the eight levels are under 0.2 LSB.
+
+**Attempts at the bow**, each on a copy of the extracted netlist at fast_hot, with the new bench and the grid bench's level runs:
+
+| Change | Grid in sequence: three lead conversions, four, worst choice | Grid from reset | Kept |
+|---|---|---|---|
+| none (commit e337c31) | 1.333, 1.833, 1.917 LSB | 1.500 LSB | |
+| 1. the shifters' 6.3 fF from VH and VDAC to PLATE moved to VSS, as a perfect shield would | 1.250, 1.417, 1.833 LSB | 1.083 LSB | no, not met |
+| 2. as 1, with the plate switches' NMOS (XMNH, XMND) halved to 2 um | 0.988, 1.667, 1.798 LSB | not run | no, not met |
+| 3. the NMOS halved alone | 1.500, 1.833, 2.083 LSB | not run | no, worse |
+
+None reaches the bound, so none was drawn and the shifters keep their drawing. Level 0 still read 37 or 38 against a line near 36 with the shield, and one code of dither at most levels makes up the rest. What is left: wiring that keeps VH and VDAC off the columns beside PLATE (both on upper-metal risers of their own), a plus plate switch whose NMOS does not sit a full VDD over VH in the hold, and the dither's size at the input, which the bodies' three sizes above already traded against loop_startup.
+
 ## Limits still open after the second cut, with their attempts
 
 Each limit below stays in signoff/pending with its best figure (sign-off rehearsal of 25 December from commit 5af004a, extracted comparator cells, TRIM 1 fixed, unless named). The attempts are the notes above.
@@ -301,6 +322,7 @@ Each limit below stays in signoff/pending with its best figure (sign-off rehears
 | hold_droop (0.12 mV, project row) | 17.8 mV at fast_hot | 1. sampling switch narrowed to 2 um; 2. T-switch with its VH-side gate kicked below VH; 3. T-switch with a late gate for the input side; sizing runs of the plate switches (4.5 mV at best, sampler alone 3.96) | the sampler's own leakage first, then boosted narrow plate switches |
 | decision_input (0.1 mV, project row) | 0.459 to 1.194 mV | 1. a third pass that reads VH; 2. TAIL clamped to VSS in reset; 3. a keeper on TAIL (drawn, missed decisions) | plates settled before the first evaluation at mid-supply, and a DAC model whose top plate floats |
 | loop_gate_level (5 mV, project row) | 9.29 mV over the samples (25 December); 2.84 mV at slow_cold with the 24 kOhm divider | 1. reset released in two steps; 2. XMYU gated by TIE; 3. a kick capacitor from TIED with XMRV opened last (drawn, not kept) | the preamp's tail in reset, and VR settled from its operating point in the bench |
+| grid row in sequence, grid_in_sequence (1.5 LSB, project row) | 1.917 LSB at fast_hot (signoff sim of 28 December) | 1. to 3. the bodies' size (Grid in sequence); 4. the shifters' wiring to VH and VDAC moved to VSS; 5. with the plate switches' NMOS halved; 6. the NMOS halved alone (Grid in sequence at both phases of the dither) | shifter wiring apart from PLATE, a plate switch without the NMOS gate current, the dither's size |
 | simulation_time (45 minutes) | see README | 1. 0.5 ns step cap; 2. decision cases as separate decks; 3. reltol 2e-4 in offset_loop; 4. core slots shared by count; 5. comparator configuration first; 6. step cap on the plain decks; 7. reltol 2e-4 in the converter decks; 8. trtol 10 and 14, abstol, vntol and the trapezoidal method on the offset-loop deck (not kept) | none on this circuit: offset_loop alone is about 43 minutes of the 8 cores |
 | step_recovery (1.5 LSB, project row) | 1, 0 and 0 LSB at typical, slow_cold and fast_hot (steps bench on the extracted cells, 26 December) | 1. divider units of 2 um (kept), 3 and 4 um; 2. wider gate reset switches (not kept); 3. the first frame after reset starting at m23 (kept) | |
 | step_decision_time (7 ns, project row) | met: 2.71, 5.70 and 1.58 ns with the 4.71 pF bodies (CI run of commit 3b3ea76); 8.93 ns at typical and fast_hot before, each from one decision just over 1 mV that came out wrong | 1. plates on the tracked input during the reset, to m25 and m26; 2. XMPR added; 3. the plan's revised release and plate timing, then the store from m23 fall (kept). See Store after a full-scale step | a conversion offset under 1 mV at every gate level, the residual_offset row's lever |

@@ -23,7 +23,7 @@ This is the second cut. Every block is on transistors. The comparator's leaf cel
 
 ## Results
 
-The figures come from the CI run of 27 December from commit 479e94a (`.ci/run` on a clean clone with an empty HOME on 8 cores, both configurations at once, TRIM held at 1 because the trim procedure is not built) unless a row names another run. In both configurations the comparator's four drawn cells (tdamp_pd, vr_divider, preamp, level_shifter) are simulated as extracted, and the other cells as schematics. That run ended as it should: SIGNOFF PASS for the comparator's configuration and SIGNOFF OPEN for the converter's, every row giving its figure. It took 129.4 minutes, over the 120 that a landing allows, on a machine that runs every deck about twice as long as the one of the earlier runs (signoff/pending, simulation_time).
+The figures come from the CI run of 28 December from commit 0b6c320 (`.ci/run` on a clean clone with an empty HOME on 8 cores, both configurations at once, TRIM held at 1 because the trim procedure is not built) unless a row names another run. In both configurations the comparator's four drawn cells (tdamp_pd, vr_divider, preamp, level_shifter) are simulated as extracted, and the other cells as schematics. That run ended as it should: SIGNOFF PASS for the comparator's configuration and SIGNOFF OPEN for the converter's, every row giving its figure. It took 118.9 minutes in all (signoff/pending, simulation_time).
 
 Comparator, decision bench (limit 7 ns, 1 mV differential, every grid level, octant edge and 191 LSB move):
 
@@ -41,7 +41,8 @@ Converter (forsac configuration, CI run):
 
 | Row | Limit | typical | slow_cold | fast_hot | Met |
 |---|---|---|---|---|---|
-| function_typical, grid_linearity (fit error) | 1.5 LSB | 0.667 | 1.250 | 1.500 | yes |
+| function_typical, grid_linearity (fit error, each level from reset) | 1.5 LSB | 0.667 | 1.250 | 1.500 | yes |
+| grid_in_sequence (project row: the grid row with the levels in sequence, worst choice of the dither's two phases) | 1.5 LSB | 1.583 | 0.964 | 1.917 | no |
 | step_recovery (project row, the grid bench's step runs) | 1.5 LSB | 1 | 1 | 0 | yes |
 | step_decision_time (project row, the grid bench's step runs) | 7 ns | 2.71 | 5.70 | 1.58 | yes |
 | hold_settling | 0.6 mV | 0.307 | 0.394 | 0.588 | yes |
@@ -53,7 +54,7 @@ Converter (forsac configuration, CI run):
 | pump TRIM 0 and TRIM 7 steps, up over down, droop (project rows) | 0.1 mV, 0.6 mV, 2, 0.1 step | 0.036 and 1.06 mV, 1.10, 0.041 | 0.039 and 1.09 mV, 1.13, 0.018 | 0.038 and 1.14 mV, 1.09, 0.031 | yes |
 | power, analog supply and input source only | | 103.4 | | | |
 
-The pump's bodies are 4.71 pF (2.91 pF until commit ecea8df), so each pump step is about 0.64 times what it was, 2 mV of BP - BN at TRIM 1, 0.33 mV at the input. The grid in sequence (`make grid-sequence`, a long run) converts the grid levels one after another (0, 7, 1, 6 and 2, 5, 3, 4, each twice after three conversions of the first, the source moved in the previous conversion's hold), so the scored codes meet the loop's dither in whichever phase the sequence leaves. Against the grid row's 1.5 LSB it read 1.000, 0.893 and 1.333 LSB at typical, slow_cold and fast_hot (signoff sim of 27 December, commit 02b3a11, the same circuit; extracted comparator cells), and 1.583, 1.202 and 1.583 LSB with the 2.91 pF bodies (26 December). Its six decks take about 19 minutes of the 8 cores, so it runs outside the sign-off (Long runs, "Grid in sequence"). The comparator decides within 6 ns at every corner, and the grid and the step bench meet their rows at every corner, the grid at fast_hot exactly on its limit (1.50 LSB, as with the 2.91 pF bodies). In the second conversion after a full-scale step every trial of 1 mV or more decides within 5.70 ns; with the 2.91 pF bodies one trial just over 1 mV at typical and one at fast_hot came out the wrong way. The VR divider is now 24 kOhm (5 kOhm at VR): after a full-scale step the gate resets push about 0.7 pC through VR, and with 10 kOhm it was still 90 mV high at slow_cold when the next conversion began, which read 1023. It costs 30 uW, most of the rise in analog power from 68.9 uW. What remains is the conversion offset that the loop can't see (about -0.5 to -1.7 mV after its last update) with the TRIM 1 dither on top of it, which can still move a grid code by one from one conversion to the next, the comparator's noise at fast_hot and the hold droop at fast_hot. The model rows are not built. signoff/pending lists every open item with its reason and attempts, and CI prints it.
+The pump's bodies are 4.71 pF (2.91 pF until commit ecea8df), so each pump step is about 0.64 times what it was, 2 mV of BP - BN at TRIM 1, 0.33 mV at the input. The grid in sequence (benches/grid_sequence.py, a bench of the sign-off) converts the grid levels one after another, 0, 7, 1, 6 and 2, 5, 3, 4, each twice after the first level's lead conversions, with the source moved in the previous conversion's hold. Each order runs with three and with four lead conversions, so every scored code meets both phases of the loop's dither, and the row scores the worst fit error over every choice of one of each level's two codes, because in use noise decides which phase a conversion meets. It reads 1.583, 0.964 and 1.917 LSB at typical, slow_cold and fast_hot against the grid row's 1.5 LSB, so the grid row is not met at typical and fast_hot when the levels follow one another: at fast_hot level 0 reads one or two codes above the line through the others, and one code of dither at most levels does the rest (signoff/pending, grid_in_sequence; design notes, Grid in sequence at both phases of the dither). VH follows VDAC through about 6.3 fF of the drawn shifters' wiring during a conversion, by a share that changes with the level, and the on NMOS of the plus plate's switch passes 1.1 nA of gate current into VH at level 0. Three attempts on those causes are recorded and none met the row. The comparator decides within 6 ns at every corner. The grid from reset and the step bench meet their rows at every corner, the grid from reset at fast_hot exactly on its limit (1.50 LSB). In the second conversion after a full-scale step every trial of 1 mV or more decides within 5.70 ns; with the 2.91 pF bodies one trial just over 1 mV at typical and one at fast_hot came out the wrong way. The VR divider is now 24 kOhm (5 kOhm at VR): after a full-scale step the gate resets push about 0.7 pC through VR, and with 10 kOhm it was still 90 mV high at slow_cold when the next conversion began, which read 1023. It costs 30 uW, most of the rise in analog power from 68.9 uW. What remains is the conversion offset that the loop can't see (about -0.5 to -1.7 mV after its last update) with the TRIM 1 dither on top of it, which can still move a grid code by one from one conversion to the next, the comparator's noise at fast_hot and the hold droop at fast_hot. The model rows are not built. signoff/pending lists every open item with its reason and attempts, and CI prints it.
 
 ### Logic and total power
 
@@ -97,9 +98,9 @@ make grid     # main job: the eight grid inputs converted at typical on transist
 make test     # the project's own tests
 ```
 
-`make signoff` runs the whole sign-off of both configurations at once, as `.ci/run` does, and `.ci/run` is what CI runs. `make logic` runs the logic bench and reset test in build/logic, and `make flow` takes forsac_ctrl through the stock flow in build/flow. `make layout` draws the comparator's cells into build/gds and checks LU.b and the wide-line spacing rules on them with the project's own script. The long runs that CI can't hold are make targets whose results are kept in doc/long_runs.md: `make octant-edges`, `make loop-2000`, `make gate-hold`, `make decision-schematic`, `make offset-gate`, `make crossings` and `make grid-sequence`. `make tables` makes the gm/ID and delay tables of sg13_lv_nmos and sg13_lv_pmos that the cells were sized from (into build/sizing).
+`make signoff` runs the whole sign-off of both configurations at once, as `.ci/run` does, and `.ci/run` is what CI runs. `make logic` runs the logic bench and reset test in build/logic, and `make flow` takes forsac_ctrl through the stock flow in build/flow. `make layout` draws the comparator's cells into build/gds and checks LU.b and the wide-line spacing rules on them with the project's own script. The long runs that CI can't hold are make targets whose results are kept in doc/long_runs.md: `make octant-edges`, `make loop-2000`, `make gate-hold`, `make decision-schematic`, `make offset-gate` and `make crossings`. `make tables` makes the gm/ID and delay tables of sg13_lv_nmos and sg13_lv_pmos that the cells were sized from (into build/sizing).
 
-The sign-off of both configurations took 77 minutes (4623 s) in the CI run of 27 December from commit 479e94a, and the whole `.ci/run` 81.2 minutes, against the 45 minutes aimed at and the 120 that a landing allows. The two configurations run at once, the comparator's ngspice runs taking the core slots at low priority, so they fill the slots that the converter's benches leave idle; the grid bench runs the full-scale steps, and the power bench converts its tone in two runs (design notes, fifth round of sign-off time). The machine's speed moves a lot: that run's offset-loop decks took 224 CPU-s each, against 318 in the CI run from commit 3b3ea76 on the same machine earlier that day, which took 129.4 minutes (sign-off 7513 s) before these changes. Scaled to 318 CPU-s a deck, the run of 479e94a would take about 109 minutes of sign-off and 113 in all, an estimate and not a run, so on the slower phase the margin to 120 minutes is small (signoff/pending, simulation_time). On the machine of 26 December the CI run from commit e11870b took 69.5 minutes in all. The grid in sequence runs outside the sign-off (`make grid-sequence`), every long bench has 100 minutes and the comparator's decision bench 150. In the rehearsal from commit ff005b8 the flow bench took 117 s (80 s on its own with 4 cores), the power bench runs the same flow once more for the logic's share, and the logic bench takes about 20 s. The offset-loop bench alone is 104 decks, 23248 CPU-s in the run of 479e94a, about 48 minutes of the 8 cores; the profile is in the design notes.
+The sign-off of both configurations took 115.6 minutes (6936 s) in the CI run of 28 December from commit 0b6c320, and the whole `.ci/run` 118.9 minutes, against the 45 minutes aimed at and the 120 that a landing allows, so the margin is about one minute on this machine. The decks took 52221 CPU-s, of which the grid in sequence's twelve took 16153 and offset_loop's 104 took 22554; the eight cores were busy for nearly all of it, so only fewer CPU-s can shorten it (signoff/pending, simulation_time). The two configurations run at once, the comparator's ngspice runs taking the core slots at low priority, the grid bench runs the full-scale steps and the grid in sequence, and the power bench converts its tone in two runs (design notes, fifth round of sign-off time). The machine's speed moves a lot: the CI run from commit 479e94a took 81.2 minutes before the grid in sequence was added, and the one from commit 3b3ea76 on the same machine earlier that day 129.4 minutes. Every long bench has 100 minutes and the comparator's decision bench 150. In the rehearsal from commit ff005b8 the flow bench took 117 s (80 s on its own with 4 cores), the power bench runs the same flow once more for the logic's share, and the logic bench takes about 20 s. The offset-loop bench alone is 104 decks, 23248 CPU-s in the run of 479e94a, about 48 minutes of the 8 cores; the profile is in the design notes.
 
 ## Files
 

@@ -290,7 +290,7 @@ The 4.06 pF bodies went through a whole sign-off of both configurations in a scr
 
 ## Grid in sequence at both phases of the dither
 
-**One phase a level is a sample, not a bound.** The grid in sequence read 1.333 LSB at fast_hot with three lead conversions, but one more conversion of the first level moves every scored code to the loop's other phase, and that run reads 1.833 LSB (scored codes 33 170 310 450 590 730 871 1010). In use noise decides which phase a conversion meets, so benches/grid_sequence.py now runs both orders with three and with four lead conversions and scores the worst fit error over every choice of one of each level's two codes: 1.917 LSB at fast_hot, level 0 at +1.92 LSB (`signoff sim signoff/forsac.toml grid_sequence --corner fast_hot`, extracted comparator cells, 28 December, on the circuit of commit e337c31). The project row grid_in_sequence holds that bound to the grid row's 1.5 LSB at every corner, and the bench runs in the sign-off. Its twelve decks took 770 to 1070 CPU-s each at fast_hot, one of them after a retry on "timestep too small". When each level's two codes differ by one, the worst choice costs up to 0.83 LSB at an end level by itself (0.58 from its own code, 0.25 from the line's tilt when the far levels read high), so the systematic part of the bow must stay under about 0.65 LSB at every level.
+**One phase a level is a sample, not a bound.** The grid in sequence read 1.333 LSB at fast_hot with three lead conversions, but one more conversion of the first level moves every scored code to the loop's other phase, and that run reads 1.833 LSB (scored codes 33 170 310 450 590 730 871 1010). In use noise decides which phase a conversion meets, so benches/grid_sequence.py now runs both orders with three and with four lead conversions and scores the worst fit error over every choice of one of each level's two codes: 1.917 LSB at fast_hot, level 0 at +1.92 LSB (`signoff sim signoff/forsac.toml grid_sequence --corner fast_hot` with the bench of commit 98f856b, extracted comparator cells, 28 December, on the circuit of commit e337c31). The project row grid_in_sequence holds that bound to the grid row's 1.5 LSB at every corner, and the grid bench runs those decks in the sign-off. Its four decks took 770 to 1070 CPU-s at fast_hot, one of them after a retry on "timestep too small". Run as a bench of its own, read only by a project row, its corner jobs started about an hour into the sign-off, after every bench of a locked row, and the fast_hot job later still (rehearsal of commit 98f856b, stopped at 75 minutes), so the grid bench now starts them first among its own decks and its short decks once they hold their core slots. When each level's two codes differ by one, the worst choice costs up to 0.83 LSB at an end level by itself (0.58 from its own code, 0.25 from the line's tilt when the far levels read high), so the systematic part of the bow must stay under about 0.65 LSB at every level.
 
 **What lifts level 0 at fast_hot.** Scratch decks of the grid bench's level runs at fast_hot, with VH and VDAC saved, on the sign-off's extracted netlist:
 - VH follows VDAC through the conversion. From the sampling instant to the last trial VH moved by -5.77, -4.91, -3.04, -0.93, +1.44, +4.24, +7.13 and +8.61 mV at levels 0 to 7, 1.0 to 1.7 % of VDAC's travel from the MSB trial to the code. The ratio's change from level to level leaves +0.88 LSB at level 0 after the line fit. A static deck (comparator held in reset, VDAC stepped by 0.3 V, VH held on the sampler) gave 1.1 to 1.3 %, 1.0 to 1.25 % without the preamp, and under 0.01 % with the schematic level shifters, so it is the drawn shifters' wiring: 3.45 fF from VH to PLATE in the minus shifter, whose plate sits on VDAC, and 2.84 fF from VDAC to PLATE in the plus shifter, whose plate sits on VH. The Metal1 and Metal3 columns of each plate switch run 0.3 um apart for about 11 um, beside the device strips.
@@ -307,7 +307,7 @@ The 4.06 pF bodies went through a whole sign-off of both configurations in a scr
 | 2. as 1, with the plate switches' NMOS (XMNH, XMND) halved to 2 um | 0.988, 1.667, 1.798 LSB | not run | no, not met |
 | 3. the NMOS halved alone | 1.500, 1.833, 2.083 LSB | not run | no, worse |
 
-None reaches the bound, so none was drawn and the shifters keep their drawing. Level 0 still read 37 or 38 against a line near 36 with the shield, and one code of dither at most levels makes up the rest. What is left: wiring that keeps VH and VDAC off the columns beside PLATE (both on upper-metal risers of their own), a plus plate switch whose NMOS does not sit a full VDD over VH in the hold, and the dither's size at the input, which the bodies' three sizes above already traded against loop_startup.
+None reaches the bound, so none was drawn and the shifters keep their drawing. The CI run of commit 0b6c320 then read 1.583, 0.964 and 1.917 LSB at typical, slow_cold and fast_hot, so the row misses at typical too; typical was not looked into. That run took 118.9 minutes in all, the twelve sequence decks 16153 of its 52221 CPU-s. Level 0 still read 37 or 38 against a line near 36 with the shield, and one code of dither at most levels makes up the rest. What is left: wiring that keeps VH and VDAC off the columns beside PLATE (both on upper-metal risers of their own), a plus plate switch whose NMOS does not sit a full VDD over VH in the hold, and the dither's size at the input, which the bodies' three sizes above already traded against loop_startup.
 
 ## Limits still open after the second cut, with their attempts
 
@@ -322,7 +322,7 @@ Each limit below stays in signoff/pending with its best figure (sign-off rehears
 | hold_droop (0.12 mV, project row) | 17.8 mV at fast_hot | 1. sampling switch narrowed to 2 um; 2. T-switch with its VH-side gate kicked below VH; 3. T-switch with a late gate for the input side; sizing runs of the plate switches (4.5 mV at best, sampler alone 3.96) | the sampler's own leakage first, then boosted narrow plate switches |
 | decision_input (0.1 mV, project row) | 0.459 to 1.194 mV | 1. a third pass that reads VH; 2. TAIL clamped to VSS in reset; 3. a keeper on TAIL (drawn, missed decisions) | plates settled before the first evaluation at mid-supply, and a DAC model whose top plate floats |
 | loop_gate_level (5 mV, project row) | 9.29 mV over the samples (25 December); 2.84 mV at slow_cold with the 24 kOhm divider | 1. reset released in two steps; 2. XMYU gated by TIE; 3. a kick capacitor from TIED with XMRV opened last (drawn, not kept) | the preamp's tail in reset, and VR settled from its operating point in the bench |
-| grid row in sequence, grid_in_sequence (1.5 LSB, project row) | 1.917 LSB at fast_hot (signoff sim of 28 December) | 1. to 3. the bodies' size (Grid in sequence); 4. the shifters' wiring to VH and VDAC moved to VSS; 5. with the plate switches' NMOS halved; 6. the NMOS halved alone (Grid in sequence at both phases of the dither) | shifter wiring apart from PLATE, a plate switch without the NMOS gate current, the dither's size |
+| grid row in sequence, grid_in_sequence (1.5 LSB, project row) | 1.917 LSB at fast_hot, 1.583 at typical, 0.964 at slow_cold (CI run of 28 December from commit 0b6c320) | 1. to 3. the bodies' size (Grid in sequence); 4. the shifters' wiring to VH and VDAC moved to VSS; 5. with the plate switches' NMOS halved; 6. the NMOS halved alone (Grid in sequence at both phases of the dither) | shifter wiring apart from PLATE, a plate switch without the NMOS gate current, the dither's size |
 | simulation_time (45 minutes) | see README | 1. 0.5 ns step cap; 2. decision cases as separate decks; 3. reltol 2e-4 in offset_loop; 4. core slots shared by count; 5. comparator configuration first; 6. step cap on the plain decks; 7. reltol 2e-4 in the converter decks; 8. trtol 10 and 14, abstol, vntol and the trapezoidal method on the offset-loop deck (not kept) | none on this circuit: offset_loop alone is about 43 minutes of the 8 cores |
 | step_recovery (1.5 LSB, project row) | 1, 0 and 0 LSB at typical, slow_cold and fast_hot (steps bench on the extracted cells, 26 December) | 1. divider units of 2 um (kept), 3 and 4 um; 2. wider gate reset switches (not kept); 3. the first frame after reset starting at m23 (kept) | |
 | step_decision_time (7 ns, project row) | met: 2.71, 5.70 and 1.58 ns with the 4.71 pF bodies (CI run of commit 3b3ea76); 8.93 ns at typical and fast_hot before, each from one decision just over 1 mV that came out wrong | 1. plates on the tracked input during the reset, to m25 and m26; 2. XMPR added; 3. the plan's revised release and plate timing, then the store from m23 fall (kept). See Store after a full-scale step | a conversion offset under 1 mV at every gate level, the residual_offset row's lever |

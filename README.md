@@ -54,7 +54,7 @@ Converter (forsac configuration, CI run):
 | pump TRIM 0 and TRIM 7 steps, up over down, droop (project rows) | 0.1 mV, 0.6 mV, 2, 0.1 step | 0.036 and 1.06 mV, 1.10, 0.041 | 0.039 and 1.09 mV, 1.13, 0.018 | 0.038 and 1.14 mV, 1.09, 0.031 | yes |
 | power, analog supply and input source only | | 103.4 | | | |
 
-The pump's bodies are 4.71 pF (2.91 pF until commit ecea8df), so each pump step is about 0.64 times what it was, 2 mV of BP - BN at TRIM 1, 0.33 mV at the input. The grid in sequence (benches/grid_sequence.py, a bench of the sign-off) converts the grid levels one after another, 0, 7, 1, 6 and 2, 5, 3, 4, each twice after the first level's lead conversions, with the source moved in the previous conversion's hold. Each order runs with three and with four lead conversions, so every scored code meets both phases of the loop's dither, and the row scores the worst fit error over every choice of one of each level's two codes, because in use noise decides which phase a conversion meets. It reads 1.583, 0.964 and 1.917 LSB at typical, slow_cold and fast_hot against the grid row's 1.5 LSB, so the grid row is not met at typical and fast_hot when the levels follow one another: at fast_hot level 0 reads one or two codes above the line through the others, and one code of dither at most levels does the rest (signoff/pending, grid_in_sequence; design notes, Grid in sequence at both phases of the dither). VH follows VDAC through about 6.3 fF of the drawn shifters' wiring during a conversion, by a share that changes with the level, and the on NMOS of the plus plate's switch passes 1.1 nA of gate current into VH at level 0. Three attempts on those causes are recorded and none met the row. The comparator decides within 6 ns at every corner. The grid from reset and the step bench meet their rows at every corner, the grid from reset at fast_hot exactly on its limit (1.50 LSB). In the second conversion after a full-scale step every trial of 1 mV or more decides within 5.70 ns; with the 2.91 pF bodies one trial just over 1 mV at typical and one at fast_hot came out the wrong way. The VR divider is now 24 kOhm (5 kOhm at VR): after a full-scale step the gate resets push about 0.7 pC through VR, and with 10 kOhm it was still 90 mV high at slow_cold when the next conversion began, which read 1023. It costs 30 uW, most of the rise in analog power from 68.9 uW. What remains is the conversion offset that the loop can't see (about -0.5 to -1.7 mV after its last update) with the TRIM 1 dither on top of it, which can still move a grid code by one from one conversion to the next, the comparator's noise at fast_hot and the hold droop at fast_hot. The model rows are not built. signoff/pending lists every open item with its reason and attempts, and CI prints it.
+The pump's bodies are 4.71 pF (2.91 pF until commit ecea8df), so each pump step is about 0.64 times what it was, 2 mV of BP - BN at TRIM 1, 0.33 mV at the input. The grid in sequence (benches/grid_sequence.py, run by the grid bench in the sign-off) converts the grid levels one after another, 0, 7, 1, 6 and 2, 5, 3, 4, each twice after the first level's lead conversions, with the source moved in the previous conversion's hold. Each order runs with three and with four lead conversions, so every scored code meets both phases of the loop's dither, and the row scores the worst fit error over every choice of one of each level's two codes, because in use noise decides which phase a conversion meets. It reads 1.583, 0.964 and 1.917 LSB at typical, slow_cold and fast_hot against the grid row's 1.5 LSB, so the grid row is not met at typical and fast_hot when the levels follow one another: at fast_hot level 0 reads one or two codes above the line through the others, and one code of dither at most levels does the rest (signoff/pending, grid_in_sequence; design notes, Grid in sequence at both phases of the dither). VH follows VDAC through about 6.3 fF of the drawn shifters' wiring during a conversion, by a share that changes with the level, and the on NMOS of the plus plate's switch passes 1.1 nA of gate current into VH at level 0. Three attempts on those causes are recorded and none met the row. The comparator decides within 6 ns at every corner. The grid from reset and the step bench meet their rows at every corner, the grid from reset at fast_hot exactly on its limit (1.50 LSB). In the second conversion after a full-scale step every trial of 1 mV or more decides within 5.70 ns; with the 2.91 pF bodies one trial just over 1 mV at typical and one at fast_hot came out the wrong way. The VR divider is now 24 kOhm (5 kOhm at VR): after a full-scale step the gate resets push about 0.7 pC through VR, and with 10 kOhm it was still 90 mV high at slow_cold when the next conversion began, which read 1023. It costs 30 uW, most of the rise in analog power from 68.9 uW. What remains is the conversion offset that the loop can't see (about -0.5 to -1.7 mV after its last update) with the TRIM 1 dither on top of it, which can still move a grid code by one from one conversion to the next, the grid in sequence at typical and fast_hot, the comparator's noise at fast_hot and the hold droop at fast_hot. The model rows are not built. signoff/pending lists every open item with its reason and attempts, and CI prints it.
 
 ### Logic and total power
 

@@ -12,10 +12,7 @@ The loop's three updates a frame leave alternate conversions either side of its 
 that dither which a scored code meets follows the parity of its conversion number. Each order is run
 with three and with four lead conversions, which puts every scored code at both phases, and in use noise
 decides which phase each conversion meets. The figure is the worst fit error over every choice of one
-of its two scored codes for each level.
-
-The grid bench runs these decks first among its own (benches/grid.py), so that their eleven or twelve
-conversions start with the bench.
+of its two scored codes for each level. The grid bench runs these decks (benches/grid.py).
 """
 import itertools
 import sys
